@@ -1,0 +1,38 @@
+# turia build and checks
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/turia.toml
+export TMPDIR := /tmp
+
+.PHONY: all test unit signoff chip review clean
+
+all: seq build/seq_cells.spice chip
+
+include rtl/rtl.mk
+
+# kit standard cells for the synthesised sequencer
+build/seq_cells.spice:
+	@mkdir -p build
+	@test -f $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice || \
+		{ echo "no sky130_fd_sc_hd SPICE under $(PDK_ROOT)"; exit 1; }
+	echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > $@
+
+# whole chip at typical
+chip: seq build/seq_cells.spice
+	$(SIGNOFF) sim $(CONFIG) chip --corner tt
+	$(SIGNOFF) sim $(CONFIG) chip_low --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: seq build/seq_cells.spice
+	@echo "open items in signoff/pending:"
+	@cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+* Analog front-end testbench frame
+
+* supply
+Vavdd avdd 0 {vdd}
+
+* photodiode, light draws current out of iin
+Cpd iin 0 1p
+Ipd iin 0 dc {idc} ac 1
+
+* bias reference with compliance to avdd
+Bibias avdd ibias i = 10u * (1 - exp(-max(v(avdd, ibias), 0) / 0.05))
+
+* common-mode reference through 100 ohm
+Vvcm vcm_source 0 0.9
+Rvcm vcm_source vcm 100
+
+* static codes through 1 kohm
+Vcoarse0 coarse0_source 0 {vdd * (coarse_code - 2 * floor(coarse_code / 2))}
+Vcoarse1 coarse1_source 0 {vdd * floor(coarse_code / 2)}
+Vfine0 fine0_source 0 {vdd * (fine_code - 2 * floor(fine_code / 2))}
+Vfine1 fine1_source 0 {vdd * (floor(fine_code / 2) - 2 * floor(fine_code / 4))}
+Vfine2 fine2_source 0 {vdd * (floor(fine_code / 4) - 2 * floor(fine_code / 8))}
+Vfine3 fine3_source 0 {vdd * floor(fine_code / 8)}
+Vdcoc0 dcoc0_source 0 {vdd * (dcoc_code - 2 * floor(dcoc_code / 2))}
+Vdcoc1 dcoc1_source 0 {vdd * (floor(dcoc_code / 2) - 2 * floor(dcoc_code / 4))}
+Vdcoc2 dcoc2_source 0 {vdd * (floor(dcoc_code / 4) - 2 * floor(dcoc_code / 8))}
+Vdcoc3 dcoc3_source 0 {vdd * floor(dcoc_code / 8)}
+Rcoarse0 coarse0_source coarse0 1k
+Rcoarse1 coarse1_source coarse1 1k
+Rfine0 fine0_source fine0 1k
+Rfine1 fine1_source fine1 1k
+Rfine2 fine2_source fine2 1k
+Rfine3 fine3_source fine3 1k
+Rdcoc0 dcoc0_source dcoc0 1k
+Rdcoc1 dcoc1_source dcoc1 1k
+Rdcoc2 dcoc2_source dcoc2 1k
+Rdcoc3 dcoc3_source dcoc3 1k
+
+* enables held in the ready state
+Venable enable_source 0 {vdd}
+Ren_bias enable_source en_bias 100
+Ren_tia enable_source en_tia 100
+Ren_sdc enable_source en_sdc 100
+Rclamp clamp 0 100
+
+* sampling capacitors
+Coutp outp 0 2p
+Coutn outn 0 2p

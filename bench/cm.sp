@@ -1,0 +1,22 @@
+* Output common mode at every coarse setting
+.param coarse_code=3 fine_code=15 dcoc_code=8 idc=0
+.include bench/afe_frame.spice
+.include spice/sdc.spice
+.include spice/afe.spice
+Xafe avdd 0 iin iin drive drive ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
++ en_bias en_tia en_sdc clamp outp_i outn_i outp_i outn_i outp outn afe
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+foreach coarse 0 1 2 3
+  alterparam coarse_code = $coarse
+  reset
+  op
+  set outfile = cm_c{$coarse}.dat
+  wrdata $outfile v(outp) v(outn)
+end
+.endc
+.end

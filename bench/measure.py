@@ -1,0 +1,210 @@
+"""Bench measurements"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Tables written by ngspice
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    A name that appears twice in a row is a complex vector (real, imaginary).
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file (did the simulation run?)")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line: {' '.join(fields)}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+
+    table = {}
+    column = 0
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    return table
+
+
+def column(table, name, path="table"):
+    if name not in table:
+        raise MeasureError(f"{path}: no column {name} (has {', '.join(table)})")
+    return table[name]
+
+
+# Frequency response
+
+def value_at(freq, values, target):
+    """Log-frequency interpolation of a real or complex response."""
+    freq = np.asarray(freq, dtype=float)
+    if target < freq[0] or target > freq[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    logf = np.log10(freq)
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        magnitude = np.interp(math.log10(target), logf, np.abs(values))
+        phase = np.interp(math.log10(target), logf, np.unwrap(np.angle(values)))
+        return magnitude * np.exp(1j * phase)
+    return float(np.interp(math.log10(target), logf, values))
+
+
+def transimpedance_db(freq, response, target=1e3):
+    magnitude = abs(value_at(freq, response, target))
+    if magnitude <= 0:
+        raise MeasureError("zero transimpedance")
+    return 20 * math.log10(magnitude)
+
+
+def bandwidth_hz(freq, response, reference=1e3):
+    """First frequency above the reference where the gain falls 3 dB under it."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude_db = 20 * np.log10(np.abs(response))
+    limit = 20 * math.log10(abs(value_at(freq, response, reference))) - 3.0103
+    above = freq > reference
+    indices = np.nonzero(above & (magnitude_db < limit))[0]
+    if len(indices) == 0:
+        raise MeasureError(f"gain never falls 3 dB below its {reference:g} Hz value up to {freq[-1]:g} Hz")
+    high = indices[0]
+    low = high - 1
+    fraction = (limit - magnitude_db[low]) / (magnitude_db[high] - magnitude_db[low])
+    logf = math.log10(freq[low]) + fraction * (math.log10(freq[high]) - math.log10(freq[low]))
+    return 10 ** logf
+
+
+def loop_gain(voltage_forward, voltage_return, probe_current, injected_current=1.0):
+    """Loop gain by Middlebrook's double injection.
+
+    Voltage injection gives the load-side voltage (voltage_forward) and the
+    driver-side voltage (voltage_return). Current injection into the load side
+    gives probe_current, the current that flows from the load side into the
+    driver side through the probe.
+    """
+    voltage_forward = np.asarray(voltage_forward)
+    if np.any(voltage_forward == 0):
+        raise MeasureError("zero forward voltage in the voltage injection run")
+    voltage_gain = -np.asarray(voltage_return) / voltage_forward
+    driver_current = -np.asarray(probe_current)
+    load_current = driver_current + injected_current
+    if np.any(load_current == 0):
+        raise MeasureError("zero load current in the current injection run")
+    current_gain = -driver_current / load_current
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def phase_margin_deg(freq, gain):
+    """Phase margin at the first unity crossing of a negative-feedback loop gain.
+
+    The loop gain is positive and real at low frequency.
+    """
+    gain = np.asarray(gain)
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {freq[0]:g} Hz is not above 1")
+    if abs(np.angle(gain[0], deg=True)) > 45:
+        raise MeasureError(f"loop gain phase {np.angle(gain[0], deg=True):.1f} deg at {freq[0]:g} Hz: "
+                           "not a negative-feedback loop")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError(f"loop gain stays above 1 up to {freq[-1]:g} Hz")
+    high = below[0]
+    low = high - 1
+    fraction = (0 - math.log10(magnitude[low])) / (math.log10(magnitude[high]) - math.log10(magnitude[low]))
+    crossing_phase = phase[low] + fraction * (phase[high] - phase[low])
+    return 180 + crossing_phase
+
+
+# Time domain
+
+def harmonic_distortion_dbc(time, values, fundamental, periods=2, harmonics=9):
+    """THD over the last whole periods of a record, from a projection on each harmonic."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    span = periods / fundamental
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise MeasureError(f"record of {time[-1] - time[0]:g} s is shorter than {periods} periods")
+    samples = 64 * harmonics * periods
+    grid = time[-1] - span + np.arange(samples) * span / samples
+    uniform = np.interp(grid, time, values)
+    amplitudes = []
+    for order in range(1, harmonics + 1):
+        angle = 2 * math.pi * order * fundamental * grid
+        cosine = 2 * np.mean(uniform * np.cos(angle))
+        sine = 2 * np.mean(uniform * np.sin(angle))
+        amplitudes.append(math.hypot(cosine, sine))
+    if amplitudes[0] == 0:
+        raise MeasureError("no fundamental in the record")
+    distortion = math.sqrt(sum(a * a for a in amplitudes[1:]))
+    if distortion == 0:
+        return -300.0
+    return 20 * math.log10(distortion / amplitudes[0])
+
+
+def crossing_time(time, values, threshold, rising=True, after=None):
+    """First time the record crosses the threshold in the given direction."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    start = 0 if after is None else int(np.searchsorted(time, after))
+    for index in range(max(start, 1), len(time)):
+        before, now = values[index - 1], values[index]
+        if rising and before < threshold <= now or not rising and before > threshold >= now:
+            fraction = (threshold - before) / (now - before)
+            return time[index - 1] + fraction * (time[index] - time[index - 1])
+    direction = "rise" if rising else "fall"
+    raise MeasureError(f"no {direction} through {threshold:g} after {time[start] if start < len(time) else time[-1]:g} s")
+
+
+def window_mean(time, values, start, stop):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    # integrate over every simulated point, so that short supply spikes count in full
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+# Noise
+
+def integrated_noise(freq, density, low, high):
+    """RMS of a spectral density integrated from low to high."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if low < freq[0] or high > freq[-1]:
+        raise MeasureError(f"noise band {low:g} to {high:g} Hz lies outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    grid = np.logspace(math.log10(low), math.log10(high), 4001)
+    power = np.interp(np.log10(grid), np.log10(freq), density ** 2)
+    return math.sqrt(np.trapezoid(power, grid))
+
+
+def report(name, value, digits=4):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.{digits}g}")
+    sys.stdout.flush()

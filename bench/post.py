@@ -1,0 +1,176 @@
+"""Bench figures from simulation tables"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from measure import (MeasureError, bandwidth_hz, column, crossing_time, harmonic_distortion_dbc,
+                     integrated_noise, loop_gain, phase_margin_deg, read_table, report,
+                     transimpedance_db, value_at, window_mean)
+
+SETTINGS = [(coarse, fine) for coarse in range(4) for fine in (0, 15)]
+THD_INPUT_RMS = 10e-6 / 2 / math.sqrt(2)
+VCM = 0.9
+
+
+def load(folder, name):
+    path = os.path.join(folder, name)
+    return read_table(path), path
+
+
+def differential(table, path):
+    return column(table, "v(outp,outn)", path)
+
+
+def tz(folder):
+    for setting in ("high", "low"):
+        table, path = load(folder, f"tz_{setting}.dat")
+        value = transimpedance_db(column(table, "frequency", path), differential(table, path))
+        report(f"tz_{setting}_db", value)
+
+
+def bw(folder):
+    for coarse, fine in SETTINGS:
+        table, path = load(folder, f"bw_c{coarse}_f{fine}.dat")
+        value = bandwidth_hz(column(table, "frequency", path), differential(table, path))
+        report("bw_khz", value / 1e3)
+
+
+def noise(folder):
+    table, path = load(folder, "noise.dat")
+    freq = column(table, "frequency", path)
+    density = column(table, "inoise_spectrum", path)
+    report("irn_1k_pa", value_at(freq, density, 1e3) * 1e12)
+    report("irn_20k_pa", value_at(freq, density, 20e3) * 1e12)
+    rms = integrated_noise(freq, density, 10, 20e3)
+    report("dr_db", 20 * math.log10(THD_INPUT_RMS / rms))
+
+
+def thd(folder):
+    table, path = load(folder, "thd.dat")
+    value = harmonic_distortion_dbc(column(table, "time", path), differential(table, path), 1e3)
+    report("thd_dbc", value)
+
+
+def loop_margin(folder, loop, tag, forward, driver, probe):
+    voltage, voltage_path = load(folder, f"stab_{loop}_{tag}_v.dat")
+    current, current_path = load(folder, f"stab_{loop}_{tag}_i.dat")
+    freq = column(voltage, "frequency", voltage_path)
+    if len(freq) != len(column(current, "frequency", current_path)):
+        raise MeasureError(f"{voltage_path} and {current_path} have different sweeps")
+    gain = loop_gain(column(voltage, forward, voltage_path), column(voltage, driver, voltage_path),
+                     column(current, probe, current_path))
+    return phase_margin_deg(freq, gain)
+
+
+def stab(folder):
+    for coarse, fine in SETTINGS:
+        tag = f"c{coarse}_f{fine}"
+        report("pm_tia_deg", loop_margin(folder, "tia", tag, "v(iin)", "v(fb)", "i(vprobe_tia)"))
+    for coarse, fine in SETTINGS:
+        tag = f"c{coarse}_f{fine}"
+        report("pm_amp_deg", loop_margin(folder, "drv", tag, "v(drv_in)", "v(drv_fb)", "i(vprobe_drv)"))
+        report("pm_amp_deg", loop_margin(folder, "opp", tag, "v(outp_i)", "v(outp_a)", "i(vprobe_p)"))
+        report("pm_amp_deg", loop_margin(folder, "opn", tag, "v(outn_i)", "v(outn_a)", "i(vprobe_n)"))
+
+
+def cm(folder):
+    for coarse in range(4):
+        table, path = load(folder, f"cm_c{coarse}.dat")
+        common = (column(table, "v(outp)", path)[0] + column(table, "v(outn)", path)[0]) / 2
+        report("cm_err_mv", abs(common - VCM) * 1e3)
+
+
+def trim(folder):
+    offsets = []
+    for code in range(16):
+        table, path = load(folder, f"trim_{code}.dat")
+        offsets.append(column(table, "v(outp,outn)", path)[0] * 1e3)
+    report("offset_raw_mv", abs(offsets[8]))
+    report("offset_trim_mv", min(abs(offset) for offset in offsets))
+
+
+def wake_figures(table, path, threshold):
+    time = column(table, "time", path)
+    release = crossing_time(time, column(table, "v(pd_n)", path), threshold, rising=True)
+    ready = crossing_time(time, column(table, "v(ready)", path), threshold, rising=True, after=release)
+    return time, release, ready
+
+
+def chip(folder):
+    table, path = load(folder, "chip.dat")
+    threshold = float(os.environ.get("SIGNOFF_DVDD", "1.8")) / 2
+    time, release, ready = wake_figures(table, path, threshold)
+    report("wake_us", (ready - release) * 1e6)
+
+    output = differential(table, path)
+    at_ready = float(np.interp(ready, time, output))
+    final = window_mean(time, output, 90e-6, 99e-6)
+    report("settle_pct", abs(at_ready - final) / abs(final) * 100)
+
+    after = window_mean(time, output, 120e-6, 130e-6)
+    report("tz_db", 20 * math.log10(abs(final - after) / 50e-9))
+
+
+def chip_low(folder):
+    table, path = load(folder, "chip_low.dat")
+    threshold = float(os.environ.get("SIGNOFF_DVDD", "1.8")) / 2
+    time, release, ready = wake_figures(table, path, threshold)
+    if ready > 75e-6:
+        raise MeasureError(f"ready rose at {ready * 1e6:.1f} us, after the window before the step")
+    output = differential(table, path)
+    before = window_mean(time, output, 75e-6, 79.9e-6)
+    after = window_mean(time, output, 95e-6, 100e-6)
+    report("tz_db", 20 * math.log10(abs(after - before) / 5e-6))
+
+
+def pd(folder):
+    table, path = load(folder, "pd.dat")
+    time = column(table, "time", path)
+    analog = -window_mean(time, column(table, "i(vavdd)", path), 20e-6, 30e-6)
+    reference = abs(window_mean(time, column(table, "i(vvcm)", path), 20e-6, 30e-6))
+    logic = -window_mean(time, column(table, "i(vdvdd)", path), 20e-6, 30e-6)
+    report("ipd_na", (analog + reference) * 1e9)
+    report("iseq_pd_na", logic * 1e9)
+
+
+def power(folder):
+    table, path = load(folder, "power.dat")
+    time = column(table, "time", path)
+    threshold = float(os.environ.get("SIGNOFF_DVDD", "1.8")) / 2
+    ready = crossing_time(time, column(table, "v(ready)", path), threshold, rising=True)
+    if ready > 85e-6:
+        raise MeasureError(f"ready rose at {ready * 1e6:.1f} us, after the first power window")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.8"))
+    for start in (85e-6, 95e-6, 105e-6, 115e-6):
+        window = (start, start + 5e-6)
+        analog = -window_mean(time, column(table, "i(vavdd)", path), *window) * vdd
+        logic = -window_mean(time, column(table, "i(vdvdd)", path), *window) * dvdd
+        reference = -window_mean(time, column(table, "i(vvcm)", path), *window) * VCM
+        report("power_mw", (analog + logic + max(reference, 0)) * 1e3)
+
+
+BENCHES = {"tz": tz, "bw": bw, "noise": noise, "thd": thd, "stab": stab, "cm": cm, "trim": trim,
+           "chip": chip, "chip_low": chip_low, "pd": pd, "power": power}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

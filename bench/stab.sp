@@ -1,0 +1,85 @@
+* Loop gain of the TIA, the gate driver and the converter op-amps
+.param coarse_code=3 fine_code=15 dcoc_code=8 idc=0
+.include bench/afe_frame.spice
+.include spice/sdc.spice
+.include spice/afe.spice
+Xafe avdd 0 iin fb drv_in drv_fb ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
++ en_bias en_tia en_sdc clamp outp_a outn_a outp_i outn_i outp outn afe
+
+* loop probes, load side on the + node
+Vprobe_tia iin fb dc 0 ac 0
+Iprobe_tia 0 iin dc 0 ac 0
+Vprobe_drv drv_in drv_fb dc 0 ac 0
+Iprobe_drv 0 drv_in dc 0 ac 0
+Vprobe_p outp_i outp_a dc 0 ac 0
+Iprobe_p 0 outp_i dc 0 ac 0
+Vprobe_n outn_i outn_a dc 0 ac 0
+Iprobe_n 0 outn_i dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+foreach coarse 0 1 2 3
+  foreach fine 0 15
+    alterparam coarse_code = $coarse
+    alterparam fine_code = $fine
+    reset
+    op
+
+    * silence the photodiode source, the probes excite each loop
+    alter @ipd[acmag] = 0
+    set tag = c{$coarse}_f{$fine}
+
+    * inject at the TIA input
+    alter @vprobe_tia[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_tia_{$tag}_v.dat
+    wrdata $outfile v(iin) v(fb)
+    alter @vprobe_tia[acmag] = 0
+    alter @iprobe_tia[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_tia_{$tag}_i.dat
+    wrdata $outfile i(vprobe_tia)
+    alter @iprobe_tia[acmag] = 0
+
+    * inject at the gate-driver input
+    alter @vprobe_drv[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_drv_{$tag}_v.dat
+    wrdata $outfile v(drv_in) v(drv_fb)
+    alter @vprobe_drv[acmag] = 0
+    alter @iprobe_drv[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_drv_{$tag}_i.dat
+    wrdata $outfile i(vprobe_drv)
+    alter @iprobe_drv[acmag] = 0
+
+    * inject at the positive op-amp output
+    alter @vprobe_p[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_opp_{$tag}_v.dat
+    wrdata $outfile v(outp_i) v(outp_a)
+    alter @vprobe_p[acmag] = 0
+    alter @iprobe_p[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_opp_{$tag}_i.dat
+    wrdata $outfile i(vprobe_p)
+    alter @iprobe_p[acmag] = 0
+
+    * inject at the negative op-amp output
+    alter @vprobe_n[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_opn_{$tag}_v.dat
+    wrdata $outfile v(outn_i) v(outn_a)
+    alter @vprobe_n[acmag] = 0
+    alter @iprobe_n[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_opn_{$tag}_i.dat
+    wrdata $outfile i(vprobe_n)
+    alter @iprobe_n[acmag] = 0
+  end
+end
+.endc
+.end

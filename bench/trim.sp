@@ -1,0 +1,23 @@
+* Offset before and after the DCOC trim
+.param coarse_code=3 fine_code=15 dcoc_code=8 idc=0
+.include bench/afe_frame.spice
+.include spice/sdc.spice
+.include spice/afe.spice
+Xafe avdd 0 iin iin drive drive ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
++ en_bias en_tia en_sdc clamp outp_i outn_i outp_i outn_i outp outn afe
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* try every code on this sample
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam dcoc_code = $code
+  reset
+  op
+  set outfile = trim_{$code}.dat
+  wrdata $outfile v(outp,outn)
+end
+.endc
+.end

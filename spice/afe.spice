@@ -1,0 +1,27 @@
+* Analog front end
+.subckt afe avdd vss iin fb drv_in drv_fb ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
++ en_bias en_tia en_sdc clamp outp_a outn_a outp_i outn_i outp outn
+
+* bias currents
+Xbias avdd vss ibias en_bias ibp_tia ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn bias
+
+* TIA and its gain control
+Xtia avdd vss en_tia iin tia vrep vg sel0 sel1 sel2 sel3 ibp_tia fb tia_core
+Xgain avdd vss en_tia iin tia vrep vg sel0 sel1 sel2 sel3 coarse0 coarse1 fine0 fine1 fine2 fine3
++ ibp_gc ibn_gc drv_in drv_fb gain_ctrl
+
+* level shift and single-to-differential conversion
+Xdcoc avdd vss en_sdc tia vrep dcoc0 dcoc1 dcoc2 dcoc3 sig_ls ref_ls ibn_dcoc dcoc
+Xsdc avdd vss en_sdc sig_ls ref_ls vcm outp_i outn_i ibp_opp ibp_opn outp_a outn_a sdc
+Xclamp avdd vss clamp outp_i outn_i vcm outp outn out_clamp
+
+* estimated wire loads
+Cw_tia tia vss 20f
+Cw_vrep vrep vss 20f
+Cw_vg vg vss 15f
+Cw_sig sig_ls vss 20f
+Cw_ref ref_ls vss 20f
+Cw_outp outp_i vss 15f
+Cw_outn outn_i vss 15f
+Cw_vcm vcm vss 30f
+.ends afe

@@ -1,0 +1,97 @@
+* Three-stage inverter TIA core
+.subckt tia_core avdd vss en iin tia vrep vg sel0 sel1 sel2 sel3 ibp fb
+
+* make the enable complement
+xinv_p en_n en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives header and clamp gates
+xinv_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for low leakage
+
+* amplify in stage 1
+xhd1 rail_stage1 en_n avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.4 as=2.9 pd=10.56 ps=21.16 $ header, 22 mV drop at 22 uA
+xp1 n1 iin rail_stage1 rail_stage1 sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 nf=5 ad=0.425 as=0.425 pd=4.7 ps=4.7 $ five 0.5 um fingers set 22 uA
+xn1 n1 iin vss vss sky130_fd_pr__nfet_01v8 w=256 l=2 nf=20 ad=35.84 as=39.68 pd=261.6 ps=287.8 $ weak inversion puts the trip near 0.54 V, area for flicker
+
+* load stage 1 with a diode
+* The diode load holds the first-stage gain near one, so 1.6 pF across stage 3 is enough for
+* a crossover near 1 MHz. It sits at its own trip point and carries almost no DC current.
+xhdl1 rail_load1 en_n avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.4 as=2.9 pd=10.56 ps=21.16 $ header as stage 1
+xpl1 n1 n1 rail_load1 rail_load1 sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 nf=5 ad=0.425 as=0.425 pd=4.7 ps=4.7 $ copy of stage 1
+xnl1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=256 l=2 nf=20 ad=35.84 as=39.68 pd=261.6 ps=287.8 $ copy of stage 1
+
+* copy stage 1 for the replica
+xhdr rail_replica en_n avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.4 as=2.9 pd=10.56 ps=21.16 $ header as stage 1
+xpr vrep vrep rail_replica rail_replica sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 nf=5 ad=0.425 as=0.425 pd=4.7 ps=4.7 $ copy of stage 1
+xnr vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=256 l=2 nf=20 ad=35.84 as=39.68 pd=261.6 ps=287.8 $ copy of stage 1
+
+* amplify in stage 2
+* Stage 2 is a 1/40 copy of stage 1 made of the same fingers in series, so its trip point
+* tracks n1 over the corners. Its low gm keeps Cc small.
+xhd2 rail_stage2 en_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ header, 0.5 uA branch
+xp20 p20 n1 rail_stage2 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
+xp21 p21 n1 p20 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
+xp22 p22 n1 p21 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
+xp23 p23 n1 p22 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
+xp24 p24 n1 p23 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
+xp25 p25 n1 p24 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
+xp26 p26 n1 p25 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
+xp27 n2 n1 p26 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
+xn20 q20 n1 vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=2 ad=3.136 as=6.496 pd=22.96 ps=45.96 $ one of four in series, width trimmed to the stage 1 trip
+xn21 q21 n1 q20 vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=2 ad=3.136 as=6.496 pd=22.96 ps=45.96 $ one of four in series, width trimmed to the stage 1 trip
+xn22 q22 n1 q21 vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=2 ad=3.136 as=6.496 pd=22.96 ps=45.96 $ one of four in series, width trimmed to the stage 1 trip
+xn23 n2 n1 q22 vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=2 ad=3.136 as=6.496 pd=22.96 ps=45.96 $ one of four in series, width trimmed to the stage 1 trip
+
+* drive tia from stage 3
+xhd3 rail_stage3 en_n avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.36 as=6.96 pd=24.56 ps=49.16 $ header, 20 mV drop at 55 uA
+xp3 tia n2 rail_stage3 rail_stage3 sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 55 uA for the 1.5 kohm string load
+xn3 tia n2 vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=12 ad=26.88 as=31.68 pd=195.4 ps=228 $ 1 mS in weak inversion, L 0.5 keeps n2 light
+
+* load the output with a diode
+xhdl3 rail_load3 en_n avdd avdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ header as stage 3, scaled
+xpl3 tia tia rail_load3 rail_load3 sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ quarter of stage 3, sets the stage 3 gain
+xnl3 tia tia vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=4 ad=6.72 as=10.32 pd=49.12 ps=73.72 $ quarter of stage 3
+
+* compensate the loop
+xcc n2 tia sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ Cc 1.6 pF, dominant pole at n2
+xcf tia fb sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ Cf 2 pF, zero well below crossover at high R
+
+* feed back through the string
+* The string sits in its own p-well tied to iin, so every body terminal is iin. Its iin end, its
+* body and Cf leave as the port fb, which the level above ties to iin, so that a testbench can
+* break the loop at the input.
+xs1 tia vg s12 fb sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72 $ 4 x 32/1 gives 1.5 kohm at 0.9 V Vgs
+xs2 s12 vg s23 fb sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72 $ string segment
+xs3 s23 vg s34 fb sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72 $ string segment
+xs4 s34 vg fb fb sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72 $ string segment
+
+* mirror the load bias
+xbd ibp ibp vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.4 as=2.9 pd=10.56 ps=21.16 $ 5 uA diode, long L for matching
+xboff ibp en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the mirror gate in power-down
+
+* load n1 by coarse code
+xla0 sink_a0 ibp vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16 $ 10 uA, coarse 0, 45% of stage 1
+xwa0 n1 sel0 sink_a0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
+xla1 sink_a1 ibp vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=1.96 as=4.06 pd=14.56 ps=29.16 $ 7 uA, coarse 1
+xwa1 n1 sel1 sink_a1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
+xla2 sink_a2 ibp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.12 as=2.32 pd=8.56 ps=17.16 $ 4 uA, coarse 2
+xwa2 n1 sel2 sink_a2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
+xla3 sink_a3 ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA, coarse 3
+xwa3 n1 sel3 sink_a3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
+
+* load vrep by coarse code
+xlb0 sink_b0 ibp vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16 $ 10 uA, coarse 0, 45% of stage 1
+xwb0 vrep sel0 sink_b0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
+xlb1 sink_b1 ibp vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=1.96 as=4.06 pd=14.56 ps=29.16 $ 7 uA, coarse 1
+xwb1 vrep sel1 sink_b1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
+xlb2 sink_b2 ibp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.12 as=2.32 pd=8.56 ps=17.16 $ 4 uA, coarse 2
+xwb2 vrep sel2 sink_b2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
+xlb3 sink_b3 ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA, coarse 3
+xwb3 vrep sel3 sink_b3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
+
+* clamp the input in power-down
+xclamp iin en_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the photocurrent while off, long L for low leakage
+
+* add estimated wire loads
+cw_iin iin vss 20f $ estimated wire
+cw_tia tia vss 30f $ estimated wire
+cw_vrep vrep vss 20f $ estimated wire
+cw_vg vg vss 20f $ estimated wire
+.ends tia_core

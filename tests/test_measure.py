@@ -1,0 +1,257 @@
+"""Tests of the bench measurements"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
+
+import measure  # noqa: E402
+import post  # noqa: E402
+
+
+def write_table(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def write_complex(path, freq, vectors):
+    names = ["frequency"]
+    columns = [freq]
+    for name, values in vectors.items():
+        names += [name, name]
+        columns += [np.real(values), np.imag(values)]
+    write_table(path, names, columns)
+
+
+# Tables
+
+def test_table_pairs_complex_columns(tmp_path):
+    path = tmp_path / "ac.dat"
+    freq = np.array([1e3, 1e4])
+    write_complex(path, freq, {"v(a)": np.array([1 + 2j, 3 - 4j]), "i(v1)": np.array([5j, -6])})
+    table = measure.read_table(str(path))
+    assert table["v(a)"][1] == 3 - 4j
+    assert table["i(v1)"][0] == 5j
+    assert list(table["frequency"]) == [1e3, 1e4]
+
+
+def test_table_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_table(str(tmp_path / "absent.dat"))
+
+
+def test_table_garbled_line_fails(tmp_path):
+    path = tmp_path / "bad.dat"
+    path.write_text("time v(a)\n0 1\n1e-6 nan?\n")
+    with pytest.raises(measure.MeasureError, match="unparsed"):
+        measure.read_table(str(path))
+
+
+def test_table_short_line_fails(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("time v(a)\n0 1\n1e-6\n")
+    with pytest.raises(measure.MeasureError, match="fields"):
+        measure.read_table(str(path))
+
+
+def test_table_header_only_fails(tmp_path):
+    path = tmp_path / "empty.dat"
+    path.write_text("time v(a)\n")
+    with pytest.raises(measure.MeasureError, match="no data"):
+        measure.read_table(str(path))
+
+
+# Frequency response
+
+def single_pole(freq, dc, pole):
+    return dc / (1 + 1j * freq / pole)
+
+
+def test_transimpedance_of_one_megohm():
+    freq = np.logspace(2, 4, 41)
+    assert measure.transimpedance_db(freq, single_pole(freq, 1e6, 1e6)) == pytest.approx(120, abs=0.01)
+    assert measure.transimpedance_db(freq, single_pole(freq, 2e6, 1e6)) == pytest.approx(126.02, abs=0.01)
+
+
+def test_bandwidth_of_a_single_pole():
+    freq = np.logspace(2, 7, 101)
+    assert measure.bandwidth_hz(freq, single_pole(freq, 1e6, 50e3)) == pytest.approx(50e3, rel=0.01)
+    assert measure.bandwidth_hz(freq, single_pole(freq, 1e6, 100e3)) == pytest.approx(100e3, rel=0.01)
+
+
+def test_bandwidth_needs_a_roll_off():
+    freq = np.logspace(2, 4, 41)
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.bandwidth_hz(freq, single_pole(freq, 1e6, 1e6))
+
+
+def test_loop_gain_matches_a_driven_load():
+    # VCVS -A v_b behind Zs drives ZL; the loop gain is A ZL / (Zs + ZL)
+    freq = np.logspace(0, 6, 61)
+    gain = 1000 / (1 + 1j * freq / 100)
+    source = 1e3 + 0j * freq
+    load = 1 / (1 / 10e3 + 2j * math.pi * freq * 1e-9)
+    forward = 1 / (1 + gain + source / load)
+    driver = forward - 1
+    node = 1 / ((gain + 1) / source + 1 / load)
+    probe = -(-(gain + 1) * node / source)
+    expected = gain * load / (source + load)
+    measured = measure.loop_gain(forward, driver, probe)
+    assert np.max(np.abs(measured / expected - 1)) < 1e-9
+    swapped = measure.loop_gain(driver, forward, probe)
+    assert np.max(np.abs(swapped / expected - 1)) > 0.1
+
+
+def two_pole_margin(dc, first, second):
+    freq = np.logspace(0, 9, 2001)
+    gain = dc / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
+    crossing = freq[np.argmin(np.abs(np.abs(gain) - 1))]
+    expected = 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+    return freq, gain, expected
+
+
+def test_phase_margin_of_two_poles():
+    freq, gain, expected = two_pole_margin(1e4, 100, 1e6)
+    assert measure.phase_margin_deg(freq, gain) == pytest.approx(expected, abs=0.5)
+    assert 50 < expected < 55
+    freq, gain, expected = two_pole_margin(1e4, 100, 3e5)
+    assert measure.phase_margin_deg(freq, gain) == pytest.approx(expected, abs=0.5)
+    assert expected < 40
+
+
+def test_phase_margin_refuses_positive_feedback():
+    freq, gain, _ = two_pole_margin(1e4, 100, 1e6)
+    with pytest.raises(measure.MeasureError, match="negative-feedback"):
+        measure.phase_margin_deg(freq, -gain)
+
+
+def test_phase_margin_needs_a_crossing():
+    freq, gain, _ = two_pole_margin(0.5, 100, 1e6)
+    with pytest.raises(measure.MeasureError, match="not above 1"):
+        measure.phase_margin_deg(freq, gain)
+
+
+# Time domain
+
+def test_distortion_of_known_harmonics():
+    time = np.linspace(0, 3e-3, 30001)
+    angle = 2 * math.pi * 1e3 * time
+    signal = 0.01 + np.sin(angle) + 0.01 * np.sin(2 * angle + 0.3) + 0.005 * np.cos(3 * angle)
+    expected = 20 * math.log10(math.hypot(0.01, 0.005))
+    assert measure.harmonic_distortion_dbc(time, signal, 1e3) == pytest.approx(expected, abs=0.05)
+
+
+def test_distortion_needs_whole_periods():
+    time = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        measure.harmonic_distortion_dbc(time, np.sin(2 * math.pi * 1e3 * time), 1e3)
+
+
+def test_crossing_direction():
+    time = np.linspace(0, 4, 401)
+    triangle = np.interp(time, [0, 1, 2, 3, 4], [0, 1, 0, 1, 0])
+    assert measure.crossing_time(time, triangle, 0.5, rising=True) == pytest.approx(0.5)
+    assert measure.crossing_time(time, triangle, 0.5, rising=False) == pytest.approx(1.5)
+    assert measure.crossing_time(time, triangle, 0.5, rising=True, after=1) == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError, match="no rise"):
+        measure.crossing_time(time, triangle, 2, rising=True)
+
+
+# Noise
+
+def test_white_noise_integral():
+    freq = np.logspace(1, 5, 81)
+    density = np.full_like(freq, 1e-12)
+    expected = 1e-12 * math.sqrt(20e3 - 10)
+    assert measure.integrated_noise(freq, density, 10, 20e3) == pytest.approx(expected, rel=1e-3)
+    assert measure.integrated_noise(freq, 2 * density, 10, 20e3) == pytest.approx(2 * expected, rel=1e-3)
+
+
+# Bench figures
+
+def run_post(monkeypatch, capsys, folder, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+    status = post.main(["post.py", bench])
+    out = capsys.readouterr()
+    figures = {}
+    for line in out.out.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return status, figures, out.err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_takes_the_smallest_offset_in_either_order(tmp_path, monkeypatch, capsys, order):
+    offsets = [(code - 8.3) * 2e-3 * order for code in range(16)]
+    for code, offset in enumerate(offsets):
+        write_table(tmp_path / f"trim_{code}.dat", ["a", "v(outp,outn)"], [[1.0], [offset]])
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "trim")
+    assert status == 0
+    assert figures["offset_raw_mv"] == [pytest.approx(0.6)]
+    assert figures["offset_trim_mv"] == [pytest.approx(0.6)]
+
+
+def test_trim_missing_code_fails(tmp_path, monkeypatch, capsys):
+    for code in range(15):
+        write_table(tmp_path / f"trim_{code}.dat", ["a", "v(outp,outn)"], [[1.0], [1e-3]])
+    status, _, err = run_post(monkeypatch, capsys, tmp_path, "trim")
+    assert status == 1
+    assert "trim_15.dat" in err
+
+
+def chip_record(wake, before, after):
+    time = np.linspace(0, 130e-6, 13001)
+    pd_n = np.where(time > 5e-6, 1.8, 0.0)
+    ready = np.where(time > 5e-6 + wake, 1.8, 0.0)
+    # the clamp lets go two clocks before ready
+    settle = np.where(time > 3e-6 + wake, before, 0.0)
+    output = np.where(time < 100e-6, settle, after)
+    return time, pd_n, ready, output
+
+
+def test_chip_figures(tmp_path, monkeypatch, capsys):
+    time, pd_n, ready, output = chip_record(62e-6, 0.24, 0.12)
+    output = np.where((time > 3e-6 + 62e-6) & (time < 5e-6 + 63e-6), 0.2424, output)
+    write_table(tmp_path / "chip.dat", ["time", "v(pd_n)", "v(ready)", "v(outp,outn)"],
+                [time, pd_n, ready, output])
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "chip")
+    assert status == 0
+    assert figures["wake_us"] == [pytest.approx(62, abs=0.02)]
+    assert figures["settle_pct"] == [pytest.approx(1.0, abs=0.05)]
+    assert figures["tz_db"] == [pytest.approx(20 * math.log10(0.12 / 50e-9), abs=0.01)]
+
+
+def test_chip_without_ready_fails(tmp_path, monkeypatch, capsys):
+    time, pd_n, _, output = chip_record(62e-6, 0.24, 0.12)
+    write_table(tmp_path / "chip.dat", ["time", "v(pd_n)", "v(ready)", "v(outp,outn)"],
+                [time, pd_n, np.zeros_like(time), output])
+    status, _, err = run_post(monkeypatch, capsys, tmp_path, "chip")
+    assert status == 1
+    assert "no rise" in err
+
+
+def test_unknown_bench_fails(monkeypatch, capsys):
+    assert post.main(["post.py", "nokit"]) == 2
+
+
+def test_window_mean_counts_short_spikes():
+    # a 1 ns, 1 mA spike every 1 us averages to 1 uA over whole periods
+    time = [0.0]
+    values = [0.0]
+    for period in range(10):
+        edge = period * 1e-6 + 0.5e-6
+        time += [edge, edge + 0.1e-9, edge + 1.0e-9, edge + 1.1e-9]
+        values += [0.0, 1e-3, 1e-3, 0.0]
+    time.append(10e-6)
+    values.append(0.0)
+    mean = measure.window_mean(np.array(time), np.array(values), 0, 10e-6)
+    assert mean == pytest.approx(1e-6, rel=0.02)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.window_mean(np.array(time), np.array(values), 0, 11e-6)
