@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/turia.toml
 export TMPDIR := /tmp
 
-.PHONY: all test unit signoff chip review clean
+.PHONY: all test unit signoff chip review review-iin review-op review-dcoc review-pulse clean
 
 all: seq build/seq_cells.spice chip
 
@@ -23,6 +23,28 @@ build/seq_cells.spice:
 chip: seq build/seq_cells.spice
 	$(SIGNOFF) sim $(CONFIG) chip --corner tt
 	$(SIGNOFF) sim $(CONFIG) chip_low --corner tt
+
+# review runs, outside CI
+review: review-iin review-op review-dcoc review-pulse
+
+review-iin:
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim $(CONFIG) review_iin --corner $$corner && \
+		sed -n '/current_na/,/^$$/p' build/signoff/turia.sim.review_iin/spec/review_iin/$$corner/run.log || exit 1; \
+	done
+
+review-op:
+	$(SIGNOFF) sim $(CONFIG) review_op --corner ss
+	grep -h -e "^coarse" -e " = " build/signoff/turia.sim.review_op/spec/review_op/ss/run.log
+
+review-dcoc:
+	for corner in ss ff; do \
+		$(SIGNOFF) sim $(CONFIG) review_dcoc --corner $$corner; \
+		sed -n '/Index/,/^$$/p' build/signoff/turia.sim.review_dcoc/spec/review_dcoc/$$corner/run.log || exit 1; \
+	done
+
+review-pulse: seq build/seq_cells.spice
+	$(SIGNOFF) sim $(CONFIG) review_pulse --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests

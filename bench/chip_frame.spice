@@ -1,5 +1,11 @@
 * Whole-chip testbench frame
 
+* integrate with gear and a small shunt on every node
+* The kit's standard-cell netlists carry no junction areas, so inner flop nodes
+* float. Under the default trapezoidal rule one overshoots and the settle counter
+* skips a count. Gear with 2 fF of shunt counts as the RTL does at every corner.
+.option method=gear cshunt=2e-15 trtol=1
+
 * supplies
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
@@ -13,10 +19,6 @@ Bibias avdd ibias i = 10u * (1 - exp(-max(v(avdd, ibias), 0) / 0.05))
 * common-mode reference through 100 ohm
 Vvcm vcm_source 0 0.9
 Rvcm vcm_source vcm 100
-
-* 1 MHz clock with 5 ns edges through 50 ohm
-Vclk clk_source 0 pulse(0 {dvdd} 0.25u 5n 5n 495n 1u)
-Rclk clk_source clk 50
 
 * static codes through 1 kohm, coarse sources in each deck
 Vfine0 fine0_source 0 {vdd * (fine_code - 2 * floor(fine_code / 2))}

@@ -7,6 +7,10 @@
 .include spice/turia.spice
 .include bench/chip_frame.spice
 
+* 1 MHz clock with 5 ns edges through 50 ohm
+Vclk clk_source 0 pulse(0 {dvdd} 0.25u 5n 5n 495n 1u)
+Rclk clk_source clk 50
+
 * coarse code
 Vcoarse0 coarse0_source 0 {vdd * (coarse_code - 2 * floor(coarse_code / 2))}
 Vcoarse1 coarse1_source 0 {vdd * floor(coarse_code / 2)}
@@ -22,7 +26,7 @@ Ipd iin 0 pwl(0 0 80u 0 80.1u 5u)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 100u 0 50n
+tran 20n 100u 0 20n
 wrdata chip_low.dat v(pd_n) v(ready) v(outp,outn)
 .endc
 .end

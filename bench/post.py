@@ -138,6 +138,18 @@ def pd(folder):
     report("iseq_pd_na", logic * 1e9)
 
 
+def pd_stopped(folder):
+    table, path = load(folder, "pd.dat")
+    time = column(table, "time", path)
+    threshold = float(os.environ.get("SIGNOFF_DVDD", "1.8")) / 2
+    enabled = np.interp(12.5e-6, time, column(table, "v(xchip.en_sdc)", path))
+    if enabled < threshold:
+        raise MeasureError(f"en_sdc was {enabled:.2f} V before pd_n fell, so the blocks were never on")
+    analog = -window_mean(time, column(table, "i(vavdd)", path), 20e-6, 30e-6)
+    reference = abs(window_mean(time, column(table, "i(vvcm)", path), 20e-6, 30e-6))
+    report("ipd_na", (analog + reference) * 1e9)
+
+
 def power(folder):
     table, path = load(folder, "power.dat")
     time = column(table, "time", path)
@@ -156,7 +168,8 @@ def power(folder):
 
 
 BENCHES = {"tz": tz, "bw": bw, "noise": noise, "thd": thd, "stab": stab, "cm": cm, "trim": trim,
-           "chip": chip, "chip_low": chip_low, "pd": pd, "power": power}
+           "chip": chip, "chip_low": chip_low, "pd": pd, "pd_stopped": pd_stopped,
+           "power": power}
 
 
 def main(argv):

@@ -7,6 +7,10 @@
 .include spice/turia.spice
 .include bench/chip_frame.spice
 
+* 1 MHz clock with 5 ns edges through 50 ohm
+Vclk clk_source 0 pulse(0 {dvdd} 0.25u 5n 5n 495n 1u)
+Rclk clk_source clk 50
+
 * power-down released at 2 us
 Vpd pd_source 0 pwl(0 0 2u 0 2.005u {dvdd})
 Rpd pd_source pd_n 50
@@ -20,7 +24,7 @@ Vcoarse1 coarse1_source 0 pwl(0 {vdd} 100u {vdd} 100.1u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 120u 0 50n
+tran 20n 120u 0 20n
 wrdata power.dat v(ready) i(vavdd) i(vdvdd) i(vvcm)
 .endc
 .end

@@ -30,12 +30,12 @@ module turia_seq (
   // clamp rises, in the order en_sdc, en_tia, en_bias. Two cells per step keep
   // en_sdc behind clamp at the slow corner. Keep them through synthesis and
   // place-and-route.
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_sdc_first  (.A(pd_n),         .X(delay_sdc_n));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_sdc_second (.A(delay_sdc_n),  .X(clear_sdc_n));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_tia_first  (.A(clear_sdc_n),  .X(delay_tia_n));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_tia_second (.A(delay_tia_n),  .X(clear_tia_n));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_bias_first (.A(clear_tia_n),  .X(delay_bias_n));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_bias_second(.A(delay_bias_n), .X(clear_bias_n));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_sdc_first   (.A(pd_n),         .X(delay_sdc_n));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_sdc_second  (.A(delay_sdc_n),  .X(clear_sdc_n));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_tia_first   (.A(clear_sdc_n),  .X(delay_tia_n));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_tia_second  (.A(delay_tia_n),  .X(clear_tia_n));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_bias_first  (.A(clear_tia_n),  .X(delay_bias_n));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_bias_second (.A(delay_bias_n), .X(clear_bias_n));
 
   // Synchronise pd_n, second stage is en_bias
   always_ff @(posedge clk or negedge pd_n)

@@ -1,0 +1,34 @@
+* Short power-down pulse after ready
+.param coarse_code=3 fine_code=15 dcoc_code=8
+.include build/seq_cells.spice
+.include build/turia_seq.spice
+.include spice/sdc.spice
+.include spice/afe.spice
+.include spice/turia.spice
+.include bench/chip_frame.spice
+
+* 1 MHz clock with 5 ns edges through 50 ohm
+Vclk clk_source 0 pulse(0 {dvdd} 0.25u 5n 5n 495n 1u)
+Rclk clk_source clk 50
+
+* coarse code
+Vcoarse0 coarse0_source 0 {vdd * (coarse_code - 2 * floor(coarse_code / 2))}
+Vcoarse1 coarse1_source 0 {vdd * floor(coarse_code / 2)}
+
+* wake at 2 us, then a 400 ns pd_n pulse between two clock edges at 70.3 us
+Vpd pd_source 0 pwl(0 0 2u 0 2.005u {dvdd} 70.3u {dvdd} 70.305u 0 70.7u 0 70.705u {dvdd})
+Rpd pd_source pd_n 50
+Ipd iin 0 100n
+
+.control
+set num_threads=1
+tran 20n 140u 0 20n
+
+* print when ready fell and when it returned
+meas tran first_ready_us when v(ready)={dvdd / 2} rise=1
+meas tran ready_fall_us when v(ready)={dvdd / 2} fall=1
+meas tran ready_return_us when v(ready)={dvdd / 2} rise=2
+let settle_count_us = (ready_return_us - 70.7e-6) * 1e6
+print first_ready_us * 1e6 ready_fall_us * 1e6 settle_count_us
+.endc
+.end
