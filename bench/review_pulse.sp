@@ -25,10 +25,12 @@ set num_threads=1
 tran 20n 140u 0 20n
 
 * print when ready fell and when it returned
-meas tran first_ready_us when v(ready)={dvdd / 2} rise=1
-meas tran ready_fall_us when v(ready)={dvdd / 2} fall=1
-meas tran ready_return_us when v(ready)={dvdd / 2} rise=2
-let settle_count_us = (ready_return_us - 70.7e-6) * 1e6
-print first_ready_us * 1e6 ready_fall_us * 1e6 settle_count_us
+meas tran first_ready when v(ready)={dvdd / 2} rise=1
+meas tran ready_fall when v(ready)={dvdd / 2} fall=1
+meas tran ready_return when v(ready)={dvdd / 2} rise=2
+let first_ready_us = first_ready * 1e6
+let ready_fall_us = ready_fall * 1e6
+let after_pulse_us = (ready_return - 70.7e-6) * 1e6
+print first_ready_us ready_fall_us after_pulse_us
 .endc
 .end

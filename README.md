@@ -1,0 +1,83 @@
+# turia
+
+turia is a photodiode transimpedance front end for a wrist-worn PPG and pulse-oximetry chip on SKY130. A three-stage push-pull inverter TIA with a string of triode nfet_01v8 devices in its feedback turns the photodiode current into a voltage. Coarse gain comes from indirect operating-point biasing of the first stage, with a replica first stage that carries the same load and gives the reference level. A pair of lvt PMOS followers (the DCOC pair) shifts the TIA output and the replica up to the input range of a two-op-amp single-to-differential converter, which drives the two 2 pF sampling capacitors around vcm. An output clamp holds both outputs at vcm until a sequencer in sky130_fd_sc_hd raises ready after wake-up.
+
+```
+                  coarse, fine
+                       |
+                 +-----------+  vg
+                 | gain_ctrl |-----+
+                 +-----------+     |
+                                   v
+ iin ---+---[ tia_core: stage 1, 2, 3, string, Cc, Cf ]--- tia ----+    +------+  outp_i  +-----------+  outp
+        |                                                          +--->| dcoc |--------->|    sdc    |------->
+        |   [ replica stage 1 with the same coarse load ]--- vrep -+--->|      |--------->|  two op-  |  outn
+        |                                                               +------+          |  amps and |------->
+       1 pF photodiode                                             sig_ls, ref_ls         | out_clamp |
+                                                                                          +-----------+
+ ibias --> bias --> currents for every block          clk, pd_n --> turia_seq --> en_bias, en_tia, en_sdc, clamp, ready
+```
+
+The transimpedance is twice the resistance of the string, because the converter doubles tia - vrep. It spans about 69 dBohm at the lowest setting (coarse 0, fine 0) to about 127 dBohm at the highest (coarse 3, fine 15).
+
+## Results
+
+The figures below come from the schematic, with junction areas on every device and estimated wire loads. No block is drawn yet. Each figure is the worst value over the corners that its row names, from one whole `signoff run signoff/turia.toml` on this tree (kind models). The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
+
+| row | figure | limit | worst value | corner |
+|---|---|---|---|---|
+| tz_high | transimpedance, highest setting, 1 kHz | at least 120 dBohm | 127.5 dBohm | ff |
+| tz_low | transimpedance, lowest setting, 1 kHz | at most 80 dBohm | 71.6 dBohm | ff |
+| bw | -3 dB bandwidth, 8 settings | at least 20 kHz | 51.3 kHz | ss |
+| irn_1k | input noise at 1 kHz, highest setting | at most 0.4 pA/rtHz | 0.186 pA/rtHz | ff |
+| irn_20k | input noise at 20 kHz, highest setting | at most 0.4 pA/rtHz | 0.148 pA/rtHz | ff |
+| thd | THD, 10 uA peak-to-peak, lowest setting | at most -36 dBc | -49.5 dBc | ff |
+| ipd | avdd and vcm current in power-down | at most 200 nA | 4.95 nA | ff |
+| power | active power, 4 coarse settings | at most 1.5 mW | 0.650 mW | tt |
+| wake | pd_n release to ready | at most 100 us | 61.3 us | tt, ss, ff |
+| settle | output at ready against its final value | at most 1 % | 0.0001 % | ss |
+| chip_high | whole chip, 100 nA to 50 nA step, highest setting | at least 120 dBohm | 125.7 dBohm | ss |
+| chip_low | whole chip, 5 uA step, lowest setting | at most 80 dBohm | 69.1 dBohm | tt |
+| cm | output common mode error, 4 coarse settings | at most 10 mV | 3.24 mV | ff |
+| cm_mismatch | the same under mismatch, 10 samples | at most 10 mV | 4.09 mV | tt |
+| pm_tia | TIA loop margin, 8 settings | at least 50 deg | 61.7 deg | ss |
+| pm_amp | gate driver and both converter op-amps, 8 settings each | at least 50 deg | 68.0 deg | ff |
+| ipd_clock_stopped | power-down current with the clock stopped first (own row) | at most 200 nA | 23.3 nA | ff |
+| offset_trim | offset after DCOC trim, 10 samples (stretch) | at most 5 mV | 3.30 mV | tt |
+| offset_raw | offset at DCOC code 8, 10 samples (reported) |  | 0.22 to 6.40 mV | tt |
+| dynamic_range | THD input over integrated noise (reported) |  | 104.0 to 106.1 dB | all |
+| seq_standby | sequencer dvdd current in power-down, clock running (reported) |  | 683 nA | ff |
+| model, seq_bench, seq_reset, seq_setup, seq_hold, seq_route | model agreement and sequencer logic checks | | not built yet | |
+
+Rows that are not met, or whose parts are not built yet, are listed with their reason in `signoff/pending`, which CI prints.
+
+## Using it
+
+| command | what it does |
+|---|---|
+| `make` | synthesises the sequencer and runs the whole chip at tt, at the highest and the lowest setting, printing its figures |
+| `make test` | the CI check: the own tests (pytest), then `signoff run signoff/turia.toml` whole |
+| `make review` | the review runs of the design review, outside CI (DC sweep of the input, operating points at ss, follower slope, short pd_n pulse) |
+| `make unit` | the own tests alone |
+
+`.ci/run` installs the Python packages that the tests and benches import (numpy, pytest) and calls `make test`.
+
+## Tools
+
+`signoff` is the project's sign-off and a tool that the project needs. It judges every row of the specification on the benches in `bench/`, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+The build also needs ngspice, Yosys (with read_slang), make and python3 with numpy and pytest, and the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`).
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice | one block a file: bias, tia_core, gain_ctrl, dcoc, sdc_opamp, out_clamp; afe, sdc and turia are the levels above them |
+| rtl | the sequencer turia_seq.sv, its Yosys script and make fragment |
+| scripts | verilog_to_spice.py, which turns the gate netlist into a SPICE subcircuit of kit cells |
+| bench | ngspice testbenches, their frames, and post.py and measure.py, which turn the written tables into figures |
+| signoff | turia.toml, the copy of the locked limits, and pending |
+| tests | tests of the own measurement and netlist code, with their inputs in tests/cases and the planted faults in tests/faults |
+| doc | the design review and the design notes |
+
+The leaf blocks are listed as cells in `signoff/turia.toml`. The levels above them (`afe.spice`, `sdc.spice`, `turia.spice`) are included by the testbenches, and the sequencer netlist is built into `build/` by `make seq`.

@@ -1,0 +1,22 @@
+# Departures from the architecture
+
+The first cut keeps the block structure of the turia architecture document and every row of the specification, but several values differ from that document (sections Blocks, Gain and Stability). Each is listed with its reason.
+
+| item | architecture | first cut | reason |
+|---|---|---|---|
+| bootstrap factor beta | about 0.6 | 0.43 | 0.6 over-bootstraps the weak-inversion string, see gate-driver.md |
+| Cf | about 1 pF | 2 pF | TIA margin at ss, see tia-compensation.md |
+| stage-1 output load | none | diode-connected copy of stage 1 | holds the stage-1 gain near one, so that 1.6 pF of Cc sets the crossover |
+| trip reference vtrip0 | quarter-size copy of stage 1 | one-fifth copy | made of the stage-1 fingers exactly |
+| coarse loads | up to about 50 uA a bank | 0.5, 4, 7 and 10 uA | a load much above the 22 uA of stage 1 starves it at ss |
+| tia_core current | about 300 uA | about 135 uA | the diode-loaded stage 1 and the 0.5 uA stage 2 need less |
+| converter R1 = R2 | about 100 kohm | 200 kohm | follower gain under the converter load, see dcoc-follower-gain.md |
+| fine step | 1.5 to 3.5 dB | 2.8 to 4.3 dB over the corners, about 3.8 dB at tt | see below |
+
+The fine steps are larger than intended because 16 codes must span about 58 dB. At fine 0 the string is in strong inversion, where a coarse shift of 20 to 30 mV hardly changes R, and the 0.5 to 0.6 V window of iin, tia and vrep leaves no room for a larger shift. No row of the specification binds the fine step, and every step is monotonic at tt, ss and ff.
+
+Above about 150 nA at the highest setting the TIA output compresses. The output diode load starts to conduct, and the bootstrapped string becomes expansive above about 100 mV of drop. The 100 nA point of the wake-up and settling rows lies within 10% of I R at the three corners, and `make review-iin` prints the whole sweep.
+
+The ladder current is a fixed mirror of the bias current and does not follow 1 / R_poly yet. R at the lowest setting spreads from about 1.2 to 2.3 kohm over the corners and crossings run so far, inside the 5 kohm that the tz_low row allows.
+
+The block figures in this note come from the schematic, in block testbenches run outside CI with ideal bias sources at tt, ss and ff.
