@@ -17,6 +17,17 @@ THD_INPUT_RMS = 10e-6 / 2 / math.sqrt(2)
 VCM = 0.9
 
 
+def supply(name):
+    """Supply voltage of the corner, as signoff passes it."""
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name} is not set, so the corner's supply is unknown")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_{name} = {value!r} is not a number") from None
+
+
 def load(folder, name):
     path = os.path.join(folder, name)
     return read_table(path), path
@@ -103,7 +114,7 @@ def wake_figures(table, path, threshold):
 
 def chip(folder):
     table, path = load(folder, "chip.dat")
-    threshold = float(os.environ.get("SIGNOFF_DVDD", "1.8")) / 2
+    threshold = supply("DVDD") / 2
     time, release, ready = wake_figures(table, path, threshold)
     report("wake_us", (ready - release) * 1e6)
 
@@ -118,7 +129,7 @@ def chip(folder):
 
 def chip_low(folder):
     table, path = load(folder, "chip_low.dat")
-    threshold = float(os.environ.get("SIGNOFF_DVDD", "1.8")) / 2
+    threshold = supply("DVDD") / 2
     time, release, ready = wake_figures(table, path, threshold)
     if ready > 75e-6:
         raise MeasureError(f"ready rose at {ready * 1e6:.1f} us, after the window before the step")
@@ -128,37 +139,40 @@ def chip_low(folder):
     report("tz_db", 20 * math.log10(abs(after - before) / 5e-6))
 
 
+def standby_current(time, table, path):
+    """avdd current plus whatever vcm supplies, over the last 10 us of power-down."""
+    analog = -window_mean(time, column(table, "i(vavdd)", path), 20e-6, 30e-6)
+    reference = abs(window_mean(time, column(table, "i(vvcm)", path), 20e-6, 30e-6))
+    return analog + reference
+
+
 def pd(folder):
     table, path = load(folder, "pd.dat")
     time = column(table, "time", path)
-    analog = -window_mean(time, column(table, "i(vavdd)", path), 20e-6, 30e-6)
-    reference = abs(window_mean(time, column(table, "i(vvcm)", path), 20e-6, 30e-6))
     logic = -window_mean(time, column(table, "i(vdvdd)", path), 20e-6, 30e-6)
-    report("ipd_na", (analog + reference) * 1e9)
+    report("ipd_na", standby_current(time, table, path) * 1e9)
     report("iseq_pd_na", logic * 1e9)
 
 
 def pd_stopped(folder):
     table, path = load(folder, "pd.dat")
     time = column(table, "time", path)
-    threshold = float(os.environ.get("SIGNOFF_DVDD", "1.8")) / 2
+    threshold = supply("DVDD") / 2
     enabled = np.interp(12.5e-6, time, column(table, "v(xchip.en_sdc)", path))
     if enabled < threshold:
         raise MeasureError(f"en_sdc was {enabled:.2f} V before pd_n fell, so the blocks were never on")
-    analog = -window_mean(time, column(table, "i(vavdd)", path), 20e-6, 30e-6)
-    reference = abs(window_mean(time, column(table, "i(vvcm)", path), 20e-6, 30e-6))
-    report("ipd_na", (analog + reference) * 1e9)
+    report("ipd_na", standby_current(time, table, path) * 1e9)
 
 
 def power(folder):
     table, path = load(folder, "power.dat")
     time = column(table, "time", path)
-    threshold = float(os.environ.get("SIGNOFF_DVDD", "1.8")) / 2
+    threshold = supply("DVDD") / 2
     ready = crossing_time(time, column(table, "v(ready)", path), threshold, rising=True)
     if ready > 85e-6:
         raise MeasureError(f"ready rose at {ready * 1e6:.1f} us, after the first power window")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.8"))
+    vdd = supply("VDD")
+    dvdd = supply("DVDD")
     for start in (85e-6, 95e-6, 105e-6, 115e-6):
         window = (start, start + 5e-6)
         analog = -window_mean(time, column(table, "i(vavdd)", path), *window) * vdd

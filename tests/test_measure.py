@@ -178,6 +178,7 @@ def test_white_noise_integral():
 def run_post(monkeypatch, capsys, folder, bench):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_DVDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     status = post.main(["post.py", bench])
     out = capsys.readouterr()
     figures = {}
@@ -255,3 +256,27 @@ def test_window_mean_counts_short_spikes():
     assert mean == pytest.approx(1e-6, rel=0.02)
     with pytest.raises(measure.MeasureError, match="outside"):
         measure.window_mean(np.array(time), np.array(values), 0, 11e-6)
+
+
+def test_chip_without_supply_fails(tmp_path, monkeypatch, capsys):
+    time, pd_n, ready, output = chip_record(62e-6, 0.24, 0.12)
+    write_table(tmp_path / "chip.dat", ["time", "v(pd_n)", "v(ready)", "v(outp,outn)"],
+                [time, pd_n, ready, output])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_DVDD", raising=False)
+    assert post.main(["post.py", "chip"]) == 1
+    assert "SIGNOFF_DVDD is not set" in capsys.readouterr().err
+
+
+def power_down_record(path, avdd, vcm, dvdd):
+    time = np.linspace(0, 30e-6, 3001)
+    write_table(path, ["time", "i(vavdd)", "i(vdvdd)", "i(vvcm)"],
+                [time, np.full_like(time, -avdd), np.full_like(time, -dvdd), np.full_like(time, vcm)])
+
+
+def test_power_down_counts_the_vcm_current(tmp_path, monkeypatch, capsys):
+    power_down_record(tmp_path / "pd.dat", 4e-9, -1e-9, 500e-9)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "pd")
+    assert status == 0
+    assert figures["ipd_na"] == [pytest.approx(5.0)]
+    assert figures["iseq_pd_na"] == [pytest.approx(500.0)]
