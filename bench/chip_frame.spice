@@ -3,7 +3,8 @@
 * integrate with gear and a small shunt on every node
 * The kit's standard-cell netlists carry no junction areas, so inner flop nodes
 * float. Under the default trapezoidal rule one overshoots and the settle counter
-* skips a count. Gear with 2 fF of shunt counts as the RTL does at every corner.
+* skips a count. Gear with 2 fF of shunt, with each deck's transient step held
+* to 20 ns, counts as the RTL does at every corner. A 50 ns step still skips.
 .option method=gear cshunt=2e-15 trtol=1
 
 * supplies
@@ -20,7 +21,7 @@ Bibias avdd ibias i = 10u * (1 - exp(-max(v(avdd, ibias), 0) / 0.05))
 Vvcm vcm_source 0 0.9
 Rvcm vcm_source vcm 100
 
-* static codes through 1 kohm, coarse sources in each deck
+* static codes through 1 kohm, the coarse sources come from each deck
 Vfine0 fine0_source 0 {vdd * (fine_code - 2 * floor(fine_code / 2))}
 Vfine1 fine1_source 0 {vdd * (floor(fine_code / 2) - 2 * floor(fine_code / 4))}
 Vfine2 fine2_source 0 {vdd * (floor(fine_code / 4) - 2 * floor(fine_code / 8))}

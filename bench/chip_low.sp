@@ -6,14 +6,8 @@
 .include spice/afe.spice
 .include spice/turia.spice
 .include bench/chip_frame.spice
-
-* 1 MHz clock with 5 ns edges through 50 ohm
-Vclk clk_source 0 pulse(0 {dvdd} 0.25u 5n 5n 495n 1u)
-Rclk clk_source clk 50
-
-* coarse code
-Vcoarse0 coarse0_source 0 {vdd * (coarse_code - 2 * floor(coarse_code / 2))}
-Vcoarse1 coarse1_source 0 {vdd * floor(coarse_code / 2)}
+.include bench/clock.spice
+.include bench/coarse_static.spice
 
 * power-down released at 5 us
 Vpd pd_source 0 pwl(0 0 5u 0 5.005u {dvdd})

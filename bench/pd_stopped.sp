@@ -24,9 +24,7 @@ Vclk clk_source 0 pwl(0 0
 + )
 Rclk clk_source clk 50
 
-* coarse code
-Vcoarse0 coarse0_source 0 {vdd * (coarse_code - 2 * floor(coarse_code / 2))}
-Vcoarse1 coarse1_source 0 {vdd * floor(coarse_code / 2)}
+.include bench/coarse_static.spice
 
 * wake until every enable is set, then drop pd_n after the clock has stopped
 Vpd pd_source 0 pwl(0 0 0.5u 0 0.505u {dvdd} 13u {dvdd} 13.005u 0)

@@ -6,10 +6,7 @@
 .include spice/afe.spice
 .include spice/turia.spice
 .include bench/chip_frame.spice
-
-* 1 MHz clock with 5 ns edges through 50 ohm
-Vclk clk_source 0 pulse(0 {dvdd} 0.25u 5n 5n 495n 1u)
-Rclk clk_source clk 50
+.include bench/clock.spice
 
 * power-down released at 2 us
 Vpd pd_source 0 pwl(0 0 2u 0 2.005u {dvdd})

@@ -6,14 +6,8 @@
 .include spice/afe.spice
 .include spice/turia.spice
 .include bench/chip_frame.spice
-
-* 1 MHz clock with 5 ns edges through 50 ohm
-Vclk clk_source 0 pulse(0 {dvdd} 0.25u 5n 5n 495n 1u)
-Rclk clk_source clk 50
-
-* coarse code
-Vcoarse0 coarse0_source 0 {vdd * (coarse_code - 2 * floor(coarse_code / 2))}
-Vcoarse1 coarse1_source 0 {vdd * floor(coarse_code / 2)}
+.include bench/clock.spice
+.include bench/coarse_static.spice
 
 * wake at 2 us, then a 400 ns pd_n pulse between two clock edges at 70.3 us
 Vpd pd_source 0 pwl(0 0 2u 0 2.005u {dvdd} 70.3u {dvdd} 70.305u 0 70.7u 0 70.705u {dvdd})
