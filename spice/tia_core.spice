@@ -1,5 +1,5 @@
 * Three-stage inverter TIA core
-.subckt tia_core avdd vss en iin tia vrep vg sel0 sel1 sel2 sel3 ibp fb
+.subckt tia_core avdd vss en iin tia vrep vg vload fb
 
 * make the enable complement
 xinv_p en_n en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives header and clamp gates
@@ -62,29 +62,11 @@ xs2 s12 vg s23 fb sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.48 as=6.88 pd=33.12
 xs3 s23 vg s34 fb sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72 $ string segment
 xs4 s34 vg fb fb sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72 $ string segment
 
-* mirror the load bias
-xbd ibp ibp vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.4 as=2.9 pd=10.56 ps=21.16 $ 5 uA diode, long L for matching
-xboff ibp en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the mirror gate in power-down
-
-* load n1 by coarse code
-xla0 sink_a0 ibp vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16 $ 10 uA, coarse 0, 45% of stage 1
-xwa0 n1 sel0 sink_a0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
-xla1 sink_a1 ibp vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=1.96 as=4.06 pd=14.56 ps=29.16 $ 7 uA, coarse 1
-xwa1 n1 sel1 sink_a1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
-xla2 sink_a2 ibp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.12 as=2.32 pd=8.56 ps=17.16 $ 4 uA, coarse 2
-xwa2 n1 sel2 sink_a2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
-xla3 sink_a3 ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA, coarse 3
-xwa3 n1 sel3 sink_a3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
-
-* load vrep by coarse code
-xlb0 sink_b0 ibp vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16 $ 10 uA, coarse 0, 45% of stage 1
-xwb0 vrep sel0 sink_b0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
-xlb1 sink_b1 ibp vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=1.96 as=4.06 pd=14.56 ps=29.16 $ 7 uA, coarse 1
-xwb1 vrep sel1 sink_b1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
-xlb2 sink_b2 ibp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.12 as=2.32 pd=8.56 ps=17.16 $ 4 uA, coarse 2
-xwb2 vrep sel2 sink_b2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
-xlb3 sink_b3 ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA, coarse 3
-xwb3 vrep sel3 sink_b3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ select switch
+* load n1 and vrep from the coarse servo
+* One gate line from the servo in gain_ctrl drives both sinks, so stage 1 carries exactly the
+* load that the servo sets on the replica. The servo grounds vload in power-down.
+xla n1 vload vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.6 as=8.6 pd=41.12 ps=61.72 $ up to about 50 uA at ff and coarse 0 with Vdsat near 0.2 V
+xlb vrep vload vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.6 as=8.6 pd=41.12 ps=61.72 $ twin of xla
 
 * clamp the input in power-down
 xclamp iin en_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the photocurrent while off, long L for low leakage
