@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/turia.toml
 export TMPDIR := /tmp
 
-.PHONY: all test unit signoff chip review review-iin review-op review-dcoc review-pulse clean
+.PHONY: all test unit signoff chip review review-iin review-op review-dcoc review-pulse crossings clean
 
 all: seq build/seq_cells.spice chip
 
@@ -45,6 +45,10 @@ review-dcoc:
 
 review-pulse: seq build/seq_cells.spice
 	$(SIGNOFF) sim $(CONFIG) review_pulse --corner tt
+
+# short benches at the crossing corners, outside CI
+crossings: seq build/seq_cells.spice
+	$(PYTHON) scripts/crossings.py bench/crossings.toml --out build/crossings --signoff $(SIGNOFF)
 
 unit:
 	$(PYTHON) -m pytest -q tests
