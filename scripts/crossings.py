@@ -164,6 +164,13 @@ def run_bench(signoff, config, bench, crossings, folder):
     command = [signoff, "sim", config, bench, "--corner", ",".join(crossings),
                "-j", "2", "--samples", "0", "--out", folder]
     print(f"crossings: {bench} at {', '.join(crossings)}", flush=True)
+
+    # Remove the values of an earlier run first, so that a run that fails to
+    # start cannot leave them to be read as its own.
+    stale = os.path.join(folder, "spec", "values.csv")
+    if os.path.exists(stale):
+        os.remove(stale)
+
     result = subprocess.run(command, capture_output=True, text=True)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "sim.log"), "w") as handle:
@@ -179,6 +186,7 @@ def main(argv=None):
     parser.add_argument("--signoff", default="signoff")
     args = parser.parse_args(argv)
 
+    # read the configuration
     try:
         crossings, listed, rows = read_config(args.config)
         benches = chosen_benches(listed)

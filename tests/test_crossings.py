@@ -254,3 +254,13 @@ def test_clean_run_passes(project, monkeypatch):
     assert "stopped" not in table
     assert "Mismatch rows left out: cm_mismatch." in table
     assert "Benches without a row: bw, thd, cm, pd." in table
+
+
+def test_values_of_an_earlier_run_are_not_read(project, monkeypatch):
+    earlier = [("gain", "hot", "121"), ("gain", "cold", "121")]
+    write_values(str(project / "out" / "tz" / "spec" / "values.csv"), earlier)
+    stub = STUB.replace("bench = args[2]", "bench = args[2]\nif bench == 'tz':\n    sys.exit(2)")
+    code, table = run_with_stub(project, stub, monkeypatch, "clean")
+    assert code == 1
+    assert "| gain | tz.gain_db | at least 120 | dBohm | no value | no value |" in table
+    assert "tz at hot (no value, signoff sim exit 2)" in table
