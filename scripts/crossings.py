@@ -3,6 +3,7 @@
 import argparse
 import csv
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -130,6 +131,30 @@ def judge(row, texts):
     return f"{shown} met", False
 
 
+def key(row):
+    return row.get("key", row["name"])
+
+
+def printed_figures(text, bench, crossings):
+    """Figures from the lines 'BENCH CORNER: name=least..greatest, ...' of signoff sim."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(rf"{re.escape(bench)} (\S+): (.*)$", line)
+        if not match or match.group(1) not in crossings:
+            continue
+        for item in match.group(2).split(", "):
+            name, _, value = item.partition("=")
+            values.setdefault((f"{bench}.{name}", match.group(1)), []).extend(value.split(".."))
+    return values
+
+
+def unrowed_figures(rows, printed):
+    """Rows that report what a bench printed but no row of the configuration names."""
+    named = {row["figure"] for row in rows}
+    figures = sorted({figure for figure, _ in printed if figure not in named})
+    return [{"name": "(no row)", "figure": figure, "key": figure} for figure in figures]
+
+
 def build_table(rows, crossings, values):
     """Markdown lines of the table and the number of failing cells."""
     lines = ["| row | figure | limit | unit | " + " | ".join(crossings) + " |",
@@ -138,7 +163,7 @@ def build_table(rows, crossings, values):
     for row in rows:
         cells = []
         for corner in crossings:
-            text, failed = judge(row, values_at(values, row["name"], corner))
+            text, failed = judge(row, values_at(values, key(row), corner))
             failures += failed
             cells.append(text)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
@@ -153,7 +178,7 @@ def stopped_runs(bench, rows, crossings, values, code):
     signoff sim also exits non-zero when a row is missed, so the exit code
     alone says that a bench stopped only where none of its rows is judged.
     """
-    names = [row["name"] for row in rows if row["figure"].split(".")[0] == bench]
+    names = [key(row) for row in rows if row["figure"].split(".")[0] == bench]
     if not names:
         return [f"{bench} (no row judged, signoff sim exit {code})"] if code else []
     return [f"{bench} at {corner} (no value, signoff sim exit {code})" for corner in crossings
@@ -176,7 +201,7 @@ def run_bench(signoff, config, bench, crossings, folder):
     with open(os.path.join(folder, "sim.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     print(result.stdout + result.stderr, end="", flush=True)
-    return result.returncode
+    return result.returncode, result.stdout
 
 
 def main(argv=None):
@@ -197,24 +222,36 @@ def main(argv=None):
 
     # run each bench at every crossing
     values = {}
-    stopped = []
+    printed = {}
+    codes = {}
     for bench in benches:
         folder = os.path.join(args.out, bench)
-        code = run_bench(args.signoff, args.config, bench, crossings, folder)
+        codes[bench], output = run_bench(args.signoff, args.config, bench, crossings, folder)
         try:
-            found = read_values(os.path.join(folder, "spec", "values.csv"))
+            values.update(read_values(os.path.join(folder, "spec", "values.csv")))
         except CrossingsError as error:
             print(f"crossings: {error}", file=sys.stderr)
-            found = {}
-        values.update(found)
-        stopped += stopped_runs(bench, judged, crossings, found, code)
+        printed.update(printed_figures(output, bench, crossings))
+
+    # report printed figures that no row names
+    extra = unrowed_figures(rows, printed)
+    judged += extra
+    for row in extra:
+        for corner in crossings:
+            if (row["key"], corner) in printed:
+                values[(row["key"], corner)] = printed[(row["key"], corner)]
+
+    # find the benches that stopped
+    stopped = []
+    for bench in benches:
+        stopped += stopped_runs(bench, judged, crossings, values, codes[bench])
 
     # write the table
     lines, failures = build_table(judged, crossings, values)
     lines.append("")
     lines.append(f"Benches: {', '.join(benches)}.")
     unjudged = [bench for bench in benches
-                if not any(row["figure"].split(".")[0] == bench for row in judged)]
+                if not any(row["figure"].split(".")[0] == bench and "key" not in row for row in judged)]
     if unjudged:
         lines.append(f"Benches without a row: {', '.join(unjudged)}.")
     if left_out:

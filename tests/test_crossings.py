@@ -173,6 +173,26 @@ def test_garbled_value_fails():
 
 # Values and table
 
+OUTPUT = """crossings: tz at hot, cold
+bw hot: bw_khz=43.9..523.1
+bw cold: bw_khz=85.52
+bw hot mismatch: bw_khz=40..50(sigma 1.2)
+tz hot: bw_khz=1
+row bw, met on the schematic: 43.9 kHz (at least 20) at hot; 3 values from 43.9 to 523.1
+"""
+
+
+def test_printed_figures_of_each_corner():
+    printed = crossings.printed_figures(OUTPUT, "bw", ["hot", "cold"])
+    assert printed == {("bw.bw_khz", "hot"): ["43.9", "523.1"], ("bw.bw_khz", "cold"): ["85.52"]}
+
+
+def test_figures_that_a_row_names_are_not_repeated():
+    printed = {("bw.bw_khz", "hot"): ["1"], ("bw.gain_db", "hot"): ["2"], ("bw.gain_db", "cold"): ["3"]}
+    rows = [{"name": "bw", "figure": "bw.bw_khz", "min": 20}]
+    assert crossings.unrowed_figures(rows, printed) == [
+        {"name": "(no row)", "figure": "bw.gain_db", "key": "bw.gain_db"}]
+
 def test_values_of_each_corner(tmp_path):
     path = str(tmp_path / "spec" / "values.csv")
     write_values(path, [("gain", "hot", "121"), ("gain", "cold", "119"), ("gain", "hot at vdd=1.7", "122")])
@@ -225,6 +245,10 @@ with open(os.path.join(folder, "spec", "values.csv"), "w") as handle:
         handle.write("gain,hot,121,dBohm,schematic\\ngain,cold,122,dBohm,schematic\\n")
     if bench == "stab":
         handle.write("margin,hot,61,deg,schematic\\nmargin,cold,62,deg,schematic\\n")
+    if bench == "thd":
+        print("thd hot: overdrive_mv=120..130")
+        if "partial" not in os.environ.get("STUB", ""):
+            print("thd cold: overdrive_mv=125")
     if bench == "noise":
         for corner in ("hot", "cold"):
             handle.write(f"noise,{corner},0.2,,schematic\\nrange,{corner},105,,schematic\\n")
@@ -264,3 +288,16 @@ def test_values_of_an_earlier_run_are_not_read(project, monkeypatch):
     assert code == 1
     assert "| gain | tz.gain_db | at least 120 | dBohm | no value | no value |" in table
     assert "tz at hot (no value, signoff sim exit 2)" in table
+
+
+def test_figures_without_a_row_are_reported(project, monkeypatch):
+    code, table = run_with_stub(project, STUB, monkeypatch, "clean")
+    assert "| (no row) | thd.overdrive_mv | reported |  | 120 to 130 | 125 |" in table
+    assert "Benches without a row: bw, thd, cm, pd." in table
+
+
+def test_figure_without_a_row_missing_at_one_crossing_fails(project, monkeypatch):
+    code, table = run_with_stub(project, STUB, monkeypatch, "partial")
+    assert code == 1
+    assert "| (no row) | thd.overdrive_mv | reported |  | 120 to 130 | no value |" in table
+    assert "thd at cold (no value, signoff sim exit 0)" in table
