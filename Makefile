@@ -47,8 +47,15 @@ review-pulse: seq build/seq_cells.spice
 	$(SIGNOFF) sim $(CONFIG) review_pulse --corner tt
 
 # short benches at the crossing corners, outside CI
+CROSSINGS := ss_hot ff_cold_low ff_hot_low ff_rc_high ss_rc_low
+CROSSING_BENCHES := tz bw noise thd stab cm pd gain_table
+
 crossings: seq build/seq_cells.spice
-	$(PYTHON) scripts/crossings.py bench/crossings.toml --out build/crossings --signoff $(SIGNOFF)
+	@status=0; for corner in $(CROSSINGS); do \
+		echo "crossing $$corner: $(CROSSING_BENCHES)"; \
+		$(SIGNOFF) sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --samples 0 \
+			--out build/crossings/$$corner || status=1; \
+	done; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

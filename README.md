@@ -58,7 +58,7 @@ Rows that are not met, or whose parts are not built yet, are listed with their r
 | `make` | synthesises the sequencer and runs the whole chip at tt, at the highest and the lowest setting, printing its figures |
 | `make test` | the CI check: the own tests (pytest), then `signoff run signoff/turia.toml` whole |
 | `make review` | the review runs of the design review, outside CI (DC sweep of the input, operating points at ss, follower slope, short pd_n pulse) |
-| `make crossings` | the short benches at the five crossing corners of bench/crossings.toml, outside CI, with the table in build/crossings/table.md (see doc/crossings.md) |
+| `make crossings` | the short benches at the five crossing corners of bench/crossings.toml, outside CI; signoff prints each row against its limit, and each corner leaves its table in build/crossings/CORNER/spec/table.md (see doc/crossings.md) |
 | `make unit` | the own tests alone |
 
 `.ci/run` installs the Python packages that the tests and benches import (numpy, pytest) and calls `make test`.

@@ -20,9 +20,7 @@ You run every crossing with:
 make crossings
 ```
 
-The target builds the sequencer netlist and then calls scripts/crossings.py, which runs `signoff sim bench/crossings.toml BENCH --corner ss_hot,...` for each short bench in turn, two simulations at a time. The benches are tz, bw, noise, thd, stab, cm and pd, and gain_table as well wherever signoff/turia.toml lists it. The target stops with an error if one of the first seven is not listed. Mismatch rows (cm_mismatch) are left out, so each bench runs once at each crossing.
-
-Each row whose figure comes from one of those benches is printed with its limit, which is read from signoff/turia.limits.toml and signoff/turia.toml, and with its worst value at each crossing. A figure that a bench prints but no row names is listed as "(no row)" with its range. A row or figure that got no value at a crossing, or a value that cannot be read, is printed as a failure. The target exits non-zero when a row is missed or has no value, after it has written the table to build/crossings/table.md. The logs of each bench stay in build/crossings/BENCH/.
+The target builds the sequencer netlist and then runs `signoff sim bench/crossings.toml tz bw noise thd stab cm pd gain_table --corner CORNER --samples 0` once for each crossing, two simulations at a time. signoff prints each figure and each row against its limit, and leaves its table in build/crossings/CORNER/spec/table.md. Mismatch rows (cm_mismatch) are left out, so each bench runs once at each crossing. The target exits non-zero when a row is missed or a bench fails at any crossing, after every crossing has run.
 
 ## Results
 
