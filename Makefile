@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/turia.toml
 export TMPDIR := /tmp
 
-.PHONY: all test unit signoff chip review review-iin review-op review-dcoc review-pulse clean
+.PHONY: all test unit signoff layout layout-png chip review review-iin review-op review-dcoc review-pulse clean
 
 all: seq build/seq_cells.spice chip
 
@@ -18,6 +18,29 @@ build/seq_cells.spice:
 	@test -f $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice || \
 		{ echo "no sky130_fd_sc_hd SPICE under $(PDK_ROOT)"; exit 1; }
 	echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > $@
+
+# tia_core layout from the kit's device generators, checked by Magic's DRC
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/tia_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/tia_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null > build/layout/magic.log 2>&1 || \
+		{ tail -n 40 build/layout/magic.log; echo "make layout: Magic failed or found DRC errors, see build/layout/magic.log"; rm -f $@; exit 1; }
+	@grep -q "tia_core layout: DRC clean" build/layout/magic.log || \
+		{ echo "make layout: Magic did not report a clean DRC, see build/layout/magic.log"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "make layout: $@ was not written"; exit 1; }
+	@echo "make layout: wrote $@ and build/layout/tia_core.mag"
+
+# picture of the drawn core for the docs
+RENDER_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+
+layout-png: $(LAYOUT)
+	$(RENDER_PYTHON) scripts/render_layout.py $(LAYOUT) doc/tia_core_layout.png
 
 # whole chip at typical
 chip: seq build/seq_cells.spice
@@ -49,9 +72,10 @@ review-pulse: seq build/seq_cells.spice
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq build/seq_cells.spice
+signoff: seq build/seq_cells.spice layout
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
+	$(SIGNOFF) run signoff/tia_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 test: unit signoff

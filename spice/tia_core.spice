@@ -56,7 +56,9 @@ xcf tia fb sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ Cf 2 pF, zero well below c
 * feed back through the string
 * The string sits in its own p-well tied to iin, so every body terminal is iin. Its iin end, its
 * body and Cf leave as the port fb, which the level above ties to iin, so that a testbench can
-* break the loop at the input.
+* break the loop at the input. The p-well is isolated by a deep n-well whose n-well ring is on
+* avdd, so the layout has no well net of its own and needs no device here. Its well junction
+* appears in the extracted netlist as about 50 fF from fb to avdd.
 xs1 tia vg s12 fb sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72 $ 4 x 32/1 gives 1.5 kohm at 0.9 V Vgs
 xs2 s12 vg s23 fb sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72 $ string segment
 xs3 s23 vg s34 fb sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.48 as=6.88 pd=33.12 ps=49.72 $ string segment
@@ -70,10 +72,4 @@ xlb vrep vload vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.6 as=8.6 pd=41
 
 * clamp the input in power-down
 xclamp iin en_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the photocurrent while off, long L for low leakage
-
-* add estimated wire loads
-cw_iin iin vss 20f $ estimated wire
-cw_tia tia vss 30f $ estimated wire
-cw_vrep vrep vss 20f $ estimated wire
-cw_vg vg vss 20f $ estimated wire
 .ends tia_core

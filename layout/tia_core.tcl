@@ -1,0 +1,641 @@
+# tia_core layout
+
+# coarse sinks xla and xlb, each made of sink_units units of two fingers
+set sink_finger_w 10
+set sink_l 2
+set sink_units 2
+
+set output_dir build/layout
+
+# Geometry helpers, all in um on the 5 nm grid
+
+proc grid {value} { return [expr {round($value * 200.0)}] }
+proc um {value} { return "[grid $value]i" }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc centered {x y width height} {
+    box [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]] \
+        [um [expr {$x + $width / 2.0}]] [um [expr {$y + $height / 2.0}]]
+}
+
+proc via1 {x y} { centered $x $y 0.26 0.26; sky130::via1_draw }
+proc via2 {x y} { centered $x $y 0.28 0.28; sky130::via2_draw }
+proc via3 {x y} { centered $x $y 0.32 0.32; sky130::via3_draw }
+
+proc track {y x1 x2} { rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}] }
+proc trunk {x y1 y2} { rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
+proc vline {x y1 y2} { rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2 }
+proc hline {y x1 x2} { rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}] }
+
+# Place a generated MOS with its diffusion centred on cx and its lower edge on bottom.
+# Gate contacts are on top only, so that every source and drain leaves downwards.
+proc mos {name type cx bottom w l nf} {
+    global device
+    box 0 0 0 0
+    magic::gencell sky130::$type $name w $w l $l nf $nf guard 0 topc 1 botc 0
+    select cell $name
+    set bounds [box values]
+    set pmos [string match *pfet* $type]
+
+    # The cell's box reaches 0.13 um below the diffusion (poly end), and a PMOS's a further
+    # 0.18 um (its n-well).
+    set ox [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2}]
+    set oy [expr {[lindex $bounds 1] + [grid [expr {$pmos ? 0.31 : 0.13}]]}]
+    move [expr {[grid $cx] - $ox}]i [expr {[grid $bottom] - $oy}]i
+    select clear
+    set cy [expr {$bottom + $w / 2.0}]
+    set pad [expr {$pmos ? 0.32 : 0.275}]
+    dict set device $name [dict create cx $cx cy $cy w $w l $l nf $nf pitch [expr {$l + 0.29}] pad $pad]
+}
+
+proc param {name key} { global device; return [dict get $device $name $key] }
+proc width {l nf} { return [expr {$nf * ($l + 0.29) + 0.29}] }
+proc cx {name k} { return [expr {[param $name cx] + ($k - [param $name nf] / 2.0) * [param $name pitch]}] }
+proc gx {name k} { return [expr {[param $name cx] + ($k + 0.5 - [param $name nf] / 2.0) * [param $name pitch]}] }
+proc ybot {name} { return [expr {[param $name cy] - [param $name w] / 2.0}] }
+proc ytop {name} { return [expr {[param $name cy] + [param $name w] / 2.0}] }
+proc ypad {name} { return [expr {[ytop $name] + [param $name pad]}] }
+proc left {name} { return [expr {[cx $name 0] - 0.145}] }
+proc right {name} { return [expr {[cx $name [param $name nf]] + 0.145}] }
+
+# Take diffusion contacts down to the metal2 track at y
+proc sd {name contacts y} {
+    foreach k $contacts {
+        set x [cx $name $k]
+        vline $x $y [ybot $name]
+        via1 $x $y
+    }
+}
+
+# Join the gate contacts of fingers k1 to k2, and take them up to the track at y
+proc gate {name k1 k2 {y ""} {finger ""}} {
+    set yp [ypad $name]
+    set half [expr {[param $name l] / 2.0 - 0.02}]
+    hline $yp [expr {[gx $name $k1] - $half}] [expr {[gx $name $k2] + $half}]
+    if {$y ne ""} {
+        if {$finger eq ""} { set finger $k1 }
+        set x [gx $name $finger]
+        vline $x $yp $y
+        via1 $x $y
+    }
+}
+
+# Tie the gate to the drain contact 0, for a diode
+proc diode {name} {
+    set x [cx $name 0]
+    set yp [ypad $name]
+    hline $yp [expr {$x - 0.115}] [gx $name 0]
+    vline $x [ytop $name] $yp
+}
+
+# Short a dummy to the ring side at x_ring
+proc dummy {name x_ring} {
+    set y [expr {[ybot $name] - 0.35}]
+    set nf [param $name nf]
+    for {set k 0} {$k <= $nf} {incr k} { vline [cx $name $k] $y [ybot $name] }
+    hline $y $x_ring [cx $name [expr {$x_ring < [cx $name 0] ? $nf : 0}]]
+    set half [expr {[param $name l] / 2.0 - 0.02}]
+    if {$x_ring < [cx $name 0]} {
+        hline [ypad $name] $x_ring [expr {[gx $name [expr {$nf - 1}]] + $half}]
+    } else {
+        hline [ypad $name] [expr {[gx $name 0] - $half}] $x_ring
+    }
+}
+
+# Rings of taps drawn by the kit, with first metal on both sides
+proc ring_sides {x1 y1 x2 y2} {
+    foreach x [list $x1 $x2] {
+        box [um [expr {$x - 0.085}]] [um [expr {$y1 + 0.3}]] [um [expr {$x + 0.085}]] [um [expr {$y2 - 0.3}]]
+        sky130::mcon_draw
+    }
+}
+proc nwell_ring {x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    sky130::nwell_draw
+    ring_sides $x1 $y1 $x2 $y2
+}
+proc ptap_ring {x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    sky130::subconn_guard_draw
+    ring_sides $x1 $y1 $x2 $y2
+}
+
+# Take a ring side down to the track at y
+proc ring_tie {x y_ring y} {
+    vline $x $y [expr {$y_ring + 0.6}]
+    via1 $x $y
+}
+
+proc pin {name layer x y} {
+    centered $x $y 0.3 0.3
+    label $name c $layer
+    port make
+}
+
+proc build {} {
+    global sink_finger_w sink_l sink_units output_dir device
+
+    load tia_core
+    snap internal
+
+    # Tracks of row N (NMOS), sources and drains below, gates above
+    set y_vss -1.6
+    set y_n_a -2.4
+    set y_n_b -3.2
+    set y_gate1 15.0
+    set y_en 15.8
+    set y_en_n_gate 16.6
+    set y_gate3 18.0
+
+    # Shared horizontal lines between the rows and the passives
+    set y_fb 18.0
+    set y_n2 18.8
+    set y_tia 19.6
+
+    # Tracks of row P (PMOS)
+    set y_p_vrep 20.8
+    set y_p_n1 21.6
+    set y_rail_c 22.4
+    set y_rail_b 23.2
+    set y_rail_a 24.0
+    set y_avdd 24.8
+    set y_en_n 40.0
+    set y_p_gate 40.8
+    set y_p_n2 41.6
+
+    set p_bottom 26.0
+    set n_ring_bottom -0.7
+    set p_ring_bottom 25.4
+
+    # ---- Row N ----
+
+    # enable inverter and input clamp
+    set x -11.3
+    mos xinv_n sky130_fd_pr__nfet_01v8 [expr {$x + [width 0.5 1] / 2}] 0 1 0.5 1
+    set x [expr {[right xinv_n] + 0.8}]
+    mos xclamp sky130_fd_pr__nfet_01v8 [expr {$x + [width 1 1] / 2}] 0 2 1 1
+    set ring0_x1 -12.0
+    set ring0_x2 [expr {[right xclamp] + 0.7}]
+    ptap_ring $ring0_x1 $n_ring_bottom $ring0_x2 [expr {[ypad xclamp] + 0.85}]
+    ring_tie $ring0_x1 $n_ring_bottom $y_vss
+    sd xinv_n 0 $y_n_b
+    sd xinv_n 1 $y_vss
+    sd xclamp 0 $y_n_a
+    sd xclamp 1 $y_vss
+    gate xinv_n 0 0 $y_en
+    gate xclamp 0 0 $y_en_n_gate
+
+    # Stage 1, its diode load and the replica share one row of two-finger units in the
+    # order A B C C B A, so that the three devices have one centroid and see the same
+    # gradients. A dummy unit closes each end.
+    set unit_pitch [expr {[width 2 2] + 0.63}]
+    set ring1_x1 [expr {$ring0_x2 + 1.5}]
+    set x0 [expr {$ring1_x1 + 0.7 + [width 2 2] / 2}]
+    set pattern [list dummy]
+    for {set block 0} {$block < 5} {incr block} { lappend pattern xn1 xnr xnl1 xnl1 xnr xn1 }
+    lappend pattern dummy
+    set count [dict create]
+    set units {}
+    for {set u 0} {$u < [llength $pattern]} {incr u} {
+        set role [lindex $pattern $u]
+        dict incr count $role
+        set name "${role}_[dict get $count $role]"
+        mos $name sky130_fd_pr__nfet_01v8 [expr {$x0 + $u * $unit_pitch}] 0 12.8 2 2
+        lappend units [list $name $role]
+    }
+    set first [lindex $units 0 0]
+    set last [lindex $units end 0]
+    set ring1_x2 [expr {[right $last] + 0.7}]
+    set ring1_top [expr {[ypad $first] + 0.85}]
+    ptap_ring $ring1_x1 $n_ring_bottom $ring1_x2 $ring1_top
+    ring_tie $ring1_x1 $n_ring_bottom $y_vss
+    ring_tie $ring1_x2 $n_ring_bottom $y_vss
+    dummy $first $ring1_x1
+    dummy $last $ring1_x2
+    foreach unit $units {
+        lassign $unit name role
+        switch $role {
+            xn1 { sd $name {0 2} $y_n_a; sd $name 1 $y_vss; gate $name 0 1 $y_gate1 }
+            xnl1 { sd $name {0 2} $y_n_a; sd $name 1 $y_vss; gate $name 0 1; diode $name }
+            xnr { sd $name {0 2} $y_n_b; sd $name 1 $y_vss; gate $name 0 1; diode $name }
+        }
+    }
+    set n1_a_x1 [cx [lindex $units 1 0] 0]
+
+    # The two coarse sinks interleave as A B B A between dummies, so that n1 and vrep get the
+    # same load current from one gate line.
+    set ring2_x1 [expr {$ring1_x2 + 1.5}]
+    set x0 [expr {$ring2_x1 + 0.7 + [width $sink_l 2] / 2}]
+    set pattern [list dummy]
+    for {set u 0} {$u < 2 * $sink_units} {incr u} {
+        lappend pattern [expr {($u % 4 == 0 || $u % 4 == 3) ? "xla" : "xlb"}]
+    }
+    lappend pattern dummy
+    set count [dict create]
+    set sinks {}
+    for {set u 0} {$u < [llength $pattern]} {incr u} {
+        set role [lindex $pattern $u]
+        dict incr count $role
+        set name "sink_${role}_[dict get $count $role]"
+        mos $name sky130_fd_pr__nfet_01v8 [expr {$x0 + $u * $unit_pitch}] 0 $sink_finger_w $sink_l 2
+        lappend sinks [list $name $role]
+    }
+    set first [lindex $sinks 0 0]
+    set last [lindex $sinks end 0]
+    set ring2_x2 [expr {[right $last] + 0.7}]
+    ptap_ring $ring2_x1 $n_ring_bottom $ring2_x2 [expr {[ypad $first] + 0.85}]
+    ring_tie $ring2_x1 $n_ring_bottom $y_vss
+    ring_tie $ring2_x2 $n_ring_bottom $y_vss
+    dummy $first $ring2_x1
+    dummy $last $ring2_x2
+    foreach unit $sinks {
+        lassign $unit name role
+        switch $role {
+            xla { sd $name {0 2} $y_n_a; sd $name 1 $y_vss; gate $name 0 1 $y_gate1 }
+            xlb { sd $name {0 2} $y_n_b; sd $name 1 $y_vss; gate $name 0 1 $y_gate1 }
+        }
+    }
+    set vload_x1 [expr {[gx [lindex $sinks 1 0] 0] - 0.3}]
+    set vload_x2 [expr {[gx [lindex $sinks end-1 0] 0] + 0.3}]
+    track $y_gate1 $vload_x1 $vload_x2
+
+    # stage 2 and 3 NMOS and the output diode
+    set ring3_x1 [expr {$ring2_x2 + 1.5}]
+    set x [expr {$ring3_x1 + 0.7}]
+    foreach name {xn20 xn21 xn22 xn23} {
+        mos $name sky130_fd_pr__nfet_01v8 [expr {$x + [width 2 2] / 2}] 0 11.2 2 2
+        set x [expr {[right $name] + 0.63}]
+    }
+    mos xn3 sky130_fd_pr__nfet_01v8 [expr {$x + [width 0.5 12] / 2}] 0 16 0.5 12
+    set x [expr {[right xn3] + 0.7}]
+    mos xnl3 sky130_fd_pr__nfet_01v8 [expr {$x + [width 0.5 4] / 2}] 0 12 0.5 4
+    set ring3_x2 [expr {[right xnl3] + 0.7}]
+    ptap_ring $ring3_x1 $n_ring_bottom $ring3_x2 [expr {[ypad xn3] + 0.85}]
+    ring_tie $ring3_x1 $n_ring_bottom $y_vss
+    ring_tie $ring3_x2 $n_ring_bottom $y_vss
+
+    # series stack q20 to q22: the middle contact of each unit joins the outer ones below it
+    sd xn20 1 $y_vss
+    sd xn20 {0 2} $y_n_a
+    sd xn21 1 $y_n_a
+    sd xn21 {0 2} $y_n_b
+    sd xn22 1 $y_n_b
+    sd xn22 {0 2} $y_n_a
+    sd xn23 1 $y_n_a
+    sd xn23 {0 2} $y_n_b
+    track $y_n_a [expr {[cx xn20 0] - 0.3}] [expr {[cx xn21 1] + 0.3}]
+    track $y_n_b [expr {[cx xn21 0] - 0.3}] [expr {[cx xn22 1] + 0.3}]
+    track $y_n_a [expr {[cx xn22 0] - 0.3}] [expr {[cx xn23 1] + 0.3}]
+    foreach name {xn20 xn21 xn22 xn23} { gate $name 0 1 $y_gate3 }
+    sd xn3 {0 2 4 6 8 10 12} $y_n_a
+    sd xn3 {1 3 5 7 9 11} $y_vss
+    gate xn3 0 11 $y_gate3
+    sd xnl3 {0 2 4} $y_n_a
+    sd xnl3 {1 3} $y_vss
+    gate xnl3 0 3
+    diode xnl3
+
+    set vss_x2 $ring3_x2
+    track $y_vss $ring0_x1 $vss_x2
+
+    # ---- Row P ----
+
+    # headers of stage 1, its load and the replica, and the enable inverter, in one avdd well
+    set x -13.3
+    mos xinv_p sky130_fd_pr__pfet_01v8 [expr {$x + [width 0.5 1] / 2}] $p_bottom 1 0.5 1
+    set x [expr {[right xinv_p] + 0.8}]
+    foreach name {xhd1 xhdr xhdl1} {
+        mos $name sky130_fd_pr__pfet_01v8 [expr {$x + [width 0.5 2] / 2}] $p_bottom 5 0.5 2
+        set x [expr {[right $name] + 0.8}]
+    }
+    set h1_x1 -14.0
+    set h1_x2 [expr {[right xhdl1] + 0.7}]
+    nwell_ring $h1_x1 $p_ring_bottom $h1_x2 [expr {[ypad xhd1] + 0.85}]
+    ring_tie $h1_x1 $p_ring_bottom $y_avdd
+    ring_tie $h1_x2 $p_ring_bottom $y_avdd
+    sd xinv_p 0 $y_p_vrep
+    sd xinv_p 1 $y_avdd
+    gate xinv_p 0 0 $y_p_gate
+    foreach {name y_rail} [list xhd1 $y_rail_c xhdr $y_rail_b xhdl1 $y_rail_a] {
+        sd $name 1 $y_avdd
+        sd $name {0 2} $y_rail
+        gate $name 0 1 $y_en_n
+    }
+
+    # Stage 1, its load and the replica PMOS each need a well of their own (the body is the
+    # source rail). The replica well sits between the two stage 1 wells, so that the stage 1
+    # pair and the replica share a centroid. Each well has a dummy finger at both ends.
+    set well_x1 [expr {$h1_x2 + 2.2}]
+    set wells {}
+    foreach {name y_rail header} [list xpl1 $y_rail_a xhdl1 xpr $y_rail_b xhdr xp1 $y_rail_c xhd1] {
+        set x [expr {$well_x1 + 0.7}]
+        mos ${name}_dummy_1 sky130_fd_pr__pfet_01v8_lvt [expr {$x + [width 2 1] / 2}] $p_bottom 0.5 2 1
+        set x [expr {[right ${name}_dummy_1] + 0.6}]
+        mos $name sky130_fd_pr__pfet_01v8_lvt [expr {$x + [width 2 5] / 2}] $p_bottom 0.5 2 5
+        set x [expr {[right $name] + 0.6}]
+        mos ${name}_dummy_2 sky130_fd_pr__pfet_01v8_lvt [expr {$x + [width 2 1] / 2}] $p_bottom 0.5 2 1
+        set well_x2 [expr {[right ${name}_dummy_2] + 0.7}]
+        nwell_ring $well_x1 $p_ring_bottom $well_x2 [expr {[ypad $name] + 0.85}]
+        ring_tie $well_x1 $p_ring_bottom $y_rail
+        ring_tie $well_x2 $p_ring_bottom $y_rail
+        dummy ${name}_dummy_1 $well_x1
+        dummy ${name}_dummy_2 $well_x2
+        sd $name {1 3 5} $y_rail
+        track $y_rail [expr {[cx $header 0] - 0.3}] [expr {$well_x2 + 0.3}]
+        dict set wells $name [list $well_x1 $well_x2]
+        set well_x1 [expr {$well_x2 + 2.2}]
+    }
+    sd xpl1 {0 2 4} $y_p_n1
+    gate xpl1 0 4
+    diode xpl1
+    sd xpr {0 2 4} $y_p_vrep
+    gate xpr 0 4
+    diode xpr
+    sd xp1 {0 2 4} $y_p_n1
+    gate xp1 0 4 $y_p_gate 2
+    set m_x1 [lindex [dict get $wells xpl1] 0]
+    set m_x2 [lindex [dict get $wells xp1] 1]
+    track $y_p_n1 [expr {[cx xpl1 0] - 0.3}] [expr {[cx xp1 4] + 0.3}]
+    track $y_p_vrep [expr {[cx xpr 0] - 0.3}] [expr {[cx xpr 4] + 0.3}]
+
+    # headers of stages 2 and 3 and of the output diode
+    set h2_x1 [expr {$m_x2 + 2.2}]
+    set x [expr {$h2_x1 + 0.7}]
+    mos xhdl3 sky130_fd_pr__pfet_01v8 [expr {$x + [width 0.5 1] / 2}] $p_bottom 6 0.5 1
+    set x [expr {[right xhdl3] + 0.8}]
+    mos xhd3 sky130_fd_pr__pfet_01v8 [expr {$x + [width 0.5 2] / 2}] $p_bottom 12 0.5 2
+    set x [expr {[right xhd3] + 0.8}]
+    mos xhd2 sky130_fd_pr__pfet_01v8 [expr {$x + [width 0.5 1] / 2}] $p_bottom 0.42 0.5 1
+    set h2_x2 [expr {[right xhd2] + 0.7}]
+    nwell_ring $h2_x1 $p_ring_bottom $h2_x2 [expr {[ypad xhd3] + 0.85}]
+    ring_tie $h2_x1 $p_ring_bottom $y_avdd
+    ring_tie $h2_x2 $p_ring_bottom $y_avdd
+    sd xhdl3 1 $y_avdd
+    sd xhdl3 0 $y_rail_c
+    sd xhd3 1 $y_avdd
+    sd xhd3 {0 2} $y_rail_b
+    sd xhd2 1 $y_avdd
+    sd xhd2 0 $y_rail_a
+    gate xhdl3 0 0 $y_en_n
+    gate xhd3 0 1 $y_en_n
+    gate xhd2 0 0 $y_en_n
+    track $y_en_n [expr {[gx xhd1 0] - 0.3}] [expr {[gx xhd2 0] + 0.3}]
+
+    # stage 2 PMOS: eight fingers in series on one diffusion, so p20 to p26 stay inside
+    set s2_x1 [expr {$h2_x2 + 2.2}]
+    mos xp2 sky130_fd_pr__pfet_01v8_lvt [expr {$s2_x1 + 0.7 + [width 2 8] / 2}] $p_bottom 0.5 2 8
+    set s2_x2 [expr {[right xp2] + 0.7}]
+    nwell_ring $s2_x1 $p_ring_bottom $s2_x2 [expr {[ypad xp2] + 0.85}]
+    ring_tie $s2_x1 $p_ring_bottom $y_rail_a
+    ring_tie $s2_x2 $p_ring_bottom $y_rail_a
+    sd xp2 0 $y_rail_a
+    sd xp2 8 $y_p_n1
+    gate xp2 0 7 $y_p_gate 3
+    track $y_rail_a [expr {[cx xhd2 0] - 0.3}] [expr {$s2_x2 + 0.3}]
+
+    # stage 3 PMOS and the output diode PMOS
+    set s3_x1 [expr {$s2_x2 + 2.2}]
+    mos xp3 sky130_fd_pr__pfet_01v8_lvt [expr {$s3_x1 + 0.7 + [width 2 1] / 2}] $p_bottom 6 2 1
+    set s3_x2 [expr {[right xp3] + 0.7}]
+    nwell_ring $s3_x1 $p_ring_bottom $s3_x2 [expr {[ypad xp3] + 0.85}]
+    ring_tie $s3_x1 $p_ring_bottom $y_rail_b
+    ring_tie $s3_x2 $p_ring_bottom $y_rail_b
+    sd xp3 0 $y_p_vrep
+    sd xp3 1 $y_rail_b
+    gate xp3 0 0 $y_p_n2
+    track $y_rail_b [expr {[cx xhd3 0] - 0.3}] [expr {$s3_x2 + 0.3}]
+
+    set s4_x1 [expr {$s3_x2 + 2.2}]
+    mos xpl3 sky130_fd_pr__pfet_01v8_lvt [expr {$s4_x1 + 0.7 + [width 2 1] / 2}] $p_bottom 1.5 2 1
+    set s4_x2 [expr {[right xpl3] + 0.7}]
+    nwell_ring $s4_x1 $p_ring_bottom $s4_x2 [expr {[ypad xpl3] + 0.85}]
+    ring_tie $s4_x1 $p_ring_bottom $y_rail_c
+    ring_tie $s4_x2 $p_ring_bottom $y_rail_c
+    sd xpl3 0 $y_p_vrep
+    sd xpl3 1 $y_rail_c
+    gate xpl3 0 0
+    diode xpl3
+    track $y_rail_c [expr {[cx xhdl3 0] - 0.3}] [expr {$s4_x2 + 0.3}]
+
+    set p_x2 $s4_x2
+
+    # ---- String in its own p-well ----
+
+    # The string's p-well is tied to fb by its own tap ring, inside a deep n-well whose
+    # n-well ring is tied to avdd.
+    set dnwell_x1 [expr {$p_x2 + 6.0}]
+    set dnwell_y1 21.5
+    set ring_x1 [expr {$dnwell_x1 + 2.0}]
+    set ring_y1 [expr {$dnwell_y1 + 2.0}]
+    set x [expr {$ring_x1 + 0.7}]
+    foreach name {xs1 xs2 xs3 xs4} {
+        mos $name sky130_fd_pr__nfet_01v8 [expr {$x + [width 1 4] / 2}] [expr {$ring_y1 + 2.5}] 8 1 4
+        set x [expr {[right $name] + 0.8}]
+    }
+    set ring_x2 [expr {[right xs4] + 0.7}]
+    set ring_y2 [expr {[ypad xs1] + 0.85}]
+    set dnwell_x2 [expr {$ring_x2 + 2.0}]
+    set dnwell_y2 [expr {$ring_y2 + 2.0}]
+    box [um $dnwell_x1] [um $dnwell_y1] [um $dnwell_x2] [um $dnwell_y2]
+    sky130::deep_nwell_draw
+    ptap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
+
+    set y_s1 [expr {$ring_y1 + 0.8}]
+    set y_s2 [expr {$ring_y1 + 1.6}]
+    set y_vg [expr {$ring_y2 + 0.9}]
+    sd xs1 {0 2 4} $y_s1
+    sd xs1 {1 3} $y_s2
+    sd xs2 {0 2 4} $y_s2
+    sd xs2 {1 3} $y_s1
+    sd xs3 {0 2 4} $y_s1
+    sd xs3 {1 3} $y_s2
+    sd xs4 {0 2 4} $y_s2
+    sd xs4 {1 3} $y_s1
+    set x_tia_string [expr {$ring_x1 + 0.6}]
+    track $y_s1 [expr {$x_tia_string - 0.3}] [expr {[cx xs1 4] + 0.3}]
+    track $y_s2 [expr {[cx xs1 1] - 0.3}] [expr {[cx xs2 4] + 0.3}]
+    track $y_s1 [expr {[cx xs2 1] - 0.3}] [expr {[cx xs3 4] + 0.3}]
+    track $y_s2 [expr {[cx xs3 1] - 0.3}] [expr {[cx xs4 4] + 0.3}]
+    set x_fb_string [expr {$ring_x2 + 0.8}]
+    track $y_s1 [expr {[cx xs4 1] - 0.3}] [expr {$x_fb_string + 0.3}]
+    ring_tie $ring_x2 $ring_y1 $y_s1
+    foreach name {xs1 xs2 xs3 xs4} { gate $name 0 3 $y_vg }
+    track $y_vg [expr {[gx xs1 0] - 0.3}] [expr {[gx xs4 0] + 0.3}]
+
+    # n-well ring of the deep n-well to avdd
+    set x_dnwell_tap [expr {$dnwell_x1 - 0.03}]
+    box [um [expr {$x_dnwell_tap - 0.085}]] [um [expr {$dnwell_y1 + 0.5}]] [um [expr {$x_dnwell_tap + 0.085}]] [um [expr {$dnwell_y2 - 0.5}]]
+    sky130::mcon_draw
+    vline $x_dnwell_tap $y_avdd [expr {$dnwell_y1 + 0.8}]
+    via1 $x_dnwell_tap $y_avdd
+    track $y_avdd [expr {$h1_x1 - 0.3}] [expr {$x_dnwell_tap + 0.3}]
+
+    # ---- Capacitors ----
+
+    set cap_y1 22.0
+    set x [expr {$dnwell_x2 + 3.0}]
+    foreach {name side} {xcc 28 xcf 31.6} {
+        box [um $x] [um $cap_y1] [um $x] [um $cap_y1]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side wmax $side lmax $side
+        select cell $name
+        set bounds [box values]
+        move [expr {[grid $x] - [lindex $bounds 0]}]i [expr {[grid $cap_y1] - [lindex $bounds 1]}]i
+        select cell $name
+        set bounds [box values]
+        select clear
+        dict set device $name [list [expr {[lindex $bounds 0] / 200.0}] [expr {[lindex $bounds 2] / 200.0}]]
+        set x [expr {[lindex $bounds 2] / 200.0 + 3.0}]
+    }
+    lassign [dict get $device xcc] cc_x1 cc_x2
+    lassign [dict get $device xcf] cf_x1 cf_x2
+
+    # top plate down to a metal2 line: metal4, via3, metal3, via2
+    proc top_plate {x y_line cap_y1} {
+        rect m4 [expr {$x - 0.5}] [expr {$y_line + 0.8}] [expr {$x + 0.5}] [expr {$cap_y1 + 1.0}]
+        via3 $x [expr {$y_line + 1.0}]
+        trunk $x $y_line [expr {$y_line + 1.2}]
+        via2 $x $y_line
+    }
+    proc bottom_plate {x y_line cap_y1} {
+        trunk $x $y_line [expr {$cap_y1 + 0.5}]
+        via2 $x $y_line
+    }
+    top_plate [expr {$cc_x1 + 6.0}] $y_n2 $cap_y1
+    bottom_plate [expr {$cc_x1 + 2.0}] $y_tia $cap_y1
+    top_plate [expr {$cf_x1 + 6.0}] $y_tia $cap_y1
+    bottom_plate [expr {$cf_x1 + 2.0}] $y_fb $cap_y1
+
+    # ---- Vertical lines between the rows ----
+
+    # en, en_n and iin on the left
+    set x_en [expr {$ring0_x1 + 0.9}]
+    set x_en_n [expr {$ring0_x1 + 2.4}]
+    set x_iin_clamp [expr {$ring0_x2 + 0.75}]
+    track $y_en [expr {[gx xinv_n 0] - 0.3}] [expr {$x_en + 0.3}]
+    track $y_en_n_gate [expr {$x_en_n - 0.3}] [expr {[gx xclamp 0] + 0.3}]
+    track $y_n_b [expr {[cx xinv_n 0] - 0.3}] [expr {$x_en_n + 0.3}]
+    track $y_n_a [expr {[cx xclamp 0] - 0.3}] [expr {$x_iin_clamp + 0.3}]
+    track $y_p_gate [expr {$x_en + 0.3}] [expr {[gx xinv_p 0] - 0.3}]
+    track $y_p_vrep [expr {$x_en_n + 0.3}] [expr {[cx xinv_p 0] - 0.3}]
+    trunk $x_en $y_en $y_p_gate
+    via2 $x_en $y_en
+    via2 $x_en $y_p_gate
+    trunk $x_en_n $y_n_b $y_en_n
+    foreach y [list $y_n_b $y_en_n_gate $y_p_vrep $y_en_n] { via2 $x_en_n $y }
+    track $y_en_n [expr {$x_en_n - 0.3}] [expr {[gx xhd1 0] + 0.3}]
+
+    # iin: clamp, stage 1 NMOS gates and the stage 1 PMOS gate
+    set x_iin_p [expr {[gx xp1 2] + 0.8}]
+    set iin_units {}
+    foreach unit $units { if {[lindex $unit 1] eq "xn1"} { lappend iin_units [gx [lindex $unit 0] 0] } }
+    track $y_gate1 [expr {$x_iin_clamp - 0.3}] [expr {max([lindex $iin_units end], $x_iin_p) + 0.3}]
+    trunk $x_iin_clamp $y_n_a $y_gate1
+    via2 $x_iin_clamp $y_n_a
+    via2 $x_iin_clamp $y_gate1
+    track $y_p_gate [expr {[gx xp1 2] - 0.3}] [expr {$x_iin_p + 0.3}]
+    trunk $x_iin_p $y_gate1 $y_p_gate
+    via2 $x_iin_p $y_gate1
+    via2 $x_iin_p $y_p_gate
+
+    # n1 and vrep of stage 1 and the replica
+    set x_n1_m [expr {[lindex [dict get $wells xpl1] 1] + 1.1}]
+    set x_vrep_m [expr {[lindex [dict get $wells xpr] 1] + 1.1}]
+    track $y_p_n1 [expr {[cx xpl1 0] - 0.3}] [expr {$x_n1_m + 0.3}]
+    track $y_p_vrep [expr {[cx xpr 0] - 0.3}] [expr {$x_vrep_m + 0.3}]
+    trunk $x_n1_m $y_n_a $y_p_n1
+    via2 $x_n1_m $y_n_a
+    via2 $x_n1_m $y_p_n1
+    trunk $x_vrep_m $y_n_b $y_p_vrep
+    via2 $x_vrep_m $y_n_b
+    via2 $x_vrep_m $y_p_vrep
+
+    # n1 and vrep along row N, through the sinks to the stage 2 NMOS
+    set x_n1_g3 [expr {($ring2_x2 + $ring3_x1) / 2}]
+    track $y_n_a [expr {$n1_a_x1 - 0.3}] [expr {$x_n1_g3 + 0.3}]
+    track $y_n_b [expr {$n1_a_x1 - 0.3}] [expr {[cx [lindex $sinks end-1 0] 2] + 0.3}]
+    track $y_gate3 [expr {$x_n1_g3 - 0.3}] [expr {[gx xn23 0] + 0.3}]
+    trunk $x_n1_g3 $y_n_a $y_gate3
+    via2 $x_n1_g3 $y_n_a
+    via2 $x_n1_g3 $y_gate3
+
+    # n1 to the stage 2 PMOS gates
+    set x_n1_p [expr {[gx xp2 3] + 1.0}]
+    track $y_p_gate [expr {[gx xp2 3] - 0.3}] [expr {$x_n1_p + 0.3}]
+    trunk $x_n1_p $y_n_a $y_p_gate
+    via2 $x_n1_p $y_n_a
+    via2 $x_n1_p $y_p_gate
+
+    # n2: stage 2 outputs, stage 3 gates and Cc
+    set x_n2_p [expr {$s3_x1 - 1.1}]
+    track $y_p_n1 [expr {[cx xp2 8] - 0.3}] [expr {$x_n2_p + 0.3}]
+    track $y_p_n2 [expr {$x_n2_p - 0.3}] [expr {[gx xp3 0] + 0.3}]
+    trunk $x_n2_p $y_n2 $y_p_n2
+    foreach y [list $y_n2 $y_p_n1 $y_p_n2] { via2 $x_n2_p $y }
+    set x_n2_n [expr {[cx xn3 0] + 0.4}]
+    track $y_n_b [expr {[cx xn23 0] - 0.3}] [expr {$x_n2_n + 0.3}]
+    track $y_gate3 [expr {[gx xn3 0] - 0.3}] [expr {$x_n2_n + 0.3}]
+    trunk $x_n2_n $y_n_b $y_n2
+    foreach y [list $y_n_b $y_gate3 $y_n2] { via2 $x_n2_n $y }
+    track $y_n2 [expr {$x_n2_p - 0.3}] [expr {$x_n2_n + 0.3}]
+
+    # tia: stage 3, the output diode, Cc, Cf and the string
+    set x_tia_p [expr {$s4_x1 - 1.1}]
+    track $y_p_vrep [expr {[cx xp3 0] - 0.3}] [expr {[cx xpl3 0] + 0.3}]
+    trunk $x_tia_p $y_tia $y_p_vrep
+    via2 $x_tia_p $y_tia
+    via2 $x_tia_p $y_p_vrep
+    set x_tia_n [expr {[cx xnl3 4] + 0.4}]
+    track $y_n_a [expr {[cx xn3 0] - 0.3}] [expr {$x_tia_n + 0.3}]
+    trunk $x_tia_n $y_n_a $y_tia
+    via2 $x_tia_n $y_n_a
+    via2 $x_tia_n $y_tia
+    trunk $x_tia_string $y_tia $y_s1
+    via2 $x_tia_string $y_tia
+    via2 $x_tia_string $y_s1
+    track $y_tia [expr {$x_tia_p - 0.3}] [expr {$x_tia_n + 0.3}]
+
+    # fb: string end, its p-well and Cf
+    trunk $x_fb_string $y_fb $y_s1
+    via2 $x_fb_string $y_fb
+    via2 $x_fb_string $y_s1
+    track $y_fb [expr {$x_fb_string - 0.3}] [expr {$cf_x1 + 2.3}]
+
+    # ---- Ports ----
+    pin avdd metal2 [expr {$h1_x1 + 0.5}] $y_avdd
+    pin vss metal2 [expr {$ring0_x1 + 0.5}] $y_vss
+    pin en metal2 [expr {$x_en + 0.0}] [expr {$y_en}]
+    pin iin metal2 [expr {$x_iin_clamp + 1.0}] $y_gate1
+    pin tia metal2 [expr {$x_tia_n - 1.0}] $y_tia
+    pin vrep metal2 [expr {$x_vrep_m - 0.6}] $y_p_vrep
+    pin vg metal2 [expr {[gx xs1 0] + 1.0}] $y_vg
+    pin vload metal2 [expr {$vload_x1 + 0.5}] $y_gate1
+    pin fb metal2 [expr {$x_fb_string + 1.0}] $y_fb
+
+    # ---- Check and write ----
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    file mkdir $output_dir
+    cd $output_dir
+    gds write tia_core.gds
+    writeall force
+    return $errors
+}
+
+if {[catch {build} result]} {
+    puts stderr "tia_core layout: $result"
+    exit 1
+}
+if {$result != 0} {
+    puts stderr "tia_core layout: $result DRC errors"
+    foreach item [drc listall why] { puts stderr $item }
+    exit 2
+}
+puts "tia_core layout: DRC clean"
+quit -noprompt
