@@ -141,6 +141,7 @@ proc build {} {
     global sink_finger_w sink_l sink_units output_dir device
 
     load tia_core
+    catch {cellname delete (UNNAMED)}
     snap internal
 
     # Tracks of row N (NMOS), sources and drains below, gates above
@@ -228,7 +229,7 @@ proc build {} {
     set n1_a_x1 [cx [lindex $units 1 0] 0]
 
     # The two coarse sinks interleave as A B B A between dummies, so that n1 and vrep get the
-    # same load current from one gate line.
+    # same load current from one gate line. An odd sink_units leaves xla one unit off centre.
     set ring2_x1 [expr {$ring1_x2 + 1.5}]
     set x0 [expr {$ring2_x1 + 0.7 + [width $sink_l 2] / 2}]
     set pattern [list dummy]
@@ -327,9 +328,9 @@ proc build {} {
         gate $name 0 1 $y_en_n
     }
 
-    # Stage 1, its load and the replica PMOS each need a well of their own (the body is the
-    # source rail). The replica well sits between the two stage 1 wells, so that the stage 1
-    # pair and the replica share a centroid. Each well has a dummy finger at both ends.
+    # Stage 1, its load and the replica PMOS cannot share a well, because each body is its own
+    # source rail. Their three wells are drawn alike, side by side and in one orientation, with
+    # the replica next to stage 1 (xp1), and every well has a dummy finger at both ends.
     set well_x1 [expr {$h1_x2 + 2.2}]
     set wells {}
     foreach {name y_rail header} [list xpl1 $y_rail_a xhdl1 xpr $y_rail_b xhdr xp1 $y_rail_c xhd1] {
