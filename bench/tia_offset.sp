@@ -1,7 +1,7 @@
 * Trip difference of tia_core, stage 1 against the replica
 * The loop is closed (fb on iin) and only the 1 pF photodiode holds the input. The sink gate
-* levels give about 0.5, 5, 20 and 45 uA in each sink at tt (0.55 V on the drain), and stay
-* fixed at every corner.
+* levels give about 0.5, 5, 20 and 45 uA in each sink at tt, and stay fixed at every corner.
+* vg sits at its fine 15 level at tt, vtrip0 (0.54 V) plus the 0.39 V of the gain_ctrl diode.
 .param vload_level=0.46
 
 Vavdd avdd 0 {vdd}

@@ -22,7 +22,7 @@ The transimpedance is twice the resistance of the string, because the converter 
 
 ## Results
 
-The figures below come from the schematic, with junction areas on every device and estimated wire loads. No block is drawn yet. Each figure is the worst value over the corners that its row names, from one whole `signoff run signoff/turia.toml` on this tree (kind models). The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
+The figures below come from the schematic, with junction areas on every device and estimated wire loads, from one whole `signoff run signoff/turia.toml` (kind models) made before tia_core was drawn. Each figure is the worst value over the corners that its row names. The chain benches now simulate the extracted tia_core, capacitance only. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
 
 | row | figure | limit | worst value | corner |
 |---|---|---|---|---|
@@ -49,6 +49,13 @@ The figures below come from the schematic, with junction areas on every device a
 | seq_standby | sequencer dvdd current in power-down, clock running (reported) |  | 683 nA | ff |
 | model, seq_bench, seq_reset, seq_setup, seq_hold, seq_route | model agreement and sequencer logic checks | | not built yet | |
 
+The drawn TIA core has its own configuration, `signoff/tia_core.toml` (kind analog), with zero DRC errors in Magic and the kit's KLayout deck, an LVS match and one row on the core alone. Its figures come from the extracted layout. The layout is described in doc/notes/tia-core-layout.md.
+
+| row | figure | limit | worst value | corner |
+|---|---|---|---|---|
+| trip_offset | stage 1 trip against the replica, loop closed, four sink gate levels | at most 100 mV | 59.1 mV | ff |
+| area | tia_core as drawn | | 14,909 um2 | |
+
 Rows that are not met, or whose parts are not built yet, are listed with their reason in `signoff/pending`, which CI prints.
 
 ## Using it
@@ -56,7 +63,9 @@ Rows that are not met, or whose parts are not built yet, are listed with their r
 | command | what it does |
 |---|---|
 | `make` | synthesises the sequencer and runs the whole chip at tt, at the highest and the lowest setting, printing its figures |
-| `make test` | the CI check: the own tests (pytest), then `signoff run signoff/turia.toml` whole |
+| `make test` | the CI check: the own tests (pytest), the tia_core layout, then `signoff run` whole on signoff/tia_core.toml and signoff/turia.toml |
+| `make layout` | draws tia_core in Magic from layout/tia_core.tcl into build/layout/tia_core.gds and .mag, and stops on any Magic or DRC error |
+| `make layout-png` | renders doc/tia_core_layout.png from the GDS with the klayout Python module |
 | `make review` | the review runs of the design review, outside CI (DC sweep of the input, operating points at ss, follower slope, short pd_n pulse) |
 | `make unit` | the own tests alone |
 
@@ -66,7 +75,7 @@ Rows that are not met, or whose parts are not built yet, are listed with their r
 
 `signoff` is the project's sign-off and a tool that the project needs. It judges every row of the specification on the benches in `bench/`, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-The build also needs ngspice, Yosys (with read_slang), make and python3 with numpy and pytest, and the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`).
+The build also needs ngspice, Yosys (with read_slang), Magic, make and python3 with numpy and pytest, and the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`). signoff runs netgen and KLayout for the checks of the layout. The picture of the layout needs a Python with the klayout module (`PYTHON_EXE` where it is set, otherwise python3).
 
 ## Layout of the repository
 
@@ -74,9 +83,10 @@ The build also needs ngspice, Yosys (with read_slang), make and python3 with num
 |---|---|
 | spice | one block a file: bias, tia_core, gain_ctrl, dcoc, sdc_opamp, out_clamp; afe, sdc and turia are the levels above them |
 | rtl | the sequencer turia_seq.sv, its Yosys script and make fragment |
-| scripts | verilog_to_spice.py, which turns the gate netlist into a SPICE subcircuit of kit cells |
+| layout | tia_core.tcl, the Magic script that draws the TIA core |
+| scripts | verilog_to_spice.py, which turns the gate netlist into a SPICE subcircuit of kit cells, and render_layout.py, which draws the picture of the layout |
 | bench | ngspice testbenches, their frames, and post.py and measure.py, which turn the written tables into figures |
-| signoff | turia.toml, the copy of the locked limits, and pending |
+| signoff | turia.toml, the copy of the locked limits, tia_core.toml with its own limits, and pending |
 | tests | tests of the own measurement and netlist code, with their inputs in tests/cases and the planted faults in tests/faults |
 | doc | the design review and the design notes |
 

@@ -1,0 +1,75 @@
+# tia_core layout
+
+The TIA core is drawn by layout/tia_core.tcl, a Magic script that places every device from the kit's generators (`magic::gencell sky130::...`) and wires them with hand-placed rectangles and vias. `make layout` runs it in batch and writes build/layout/tia_core.gds and build/layout/tia_core.mag, and `make layout-png` renders doc/tia_core_layout.png from the GDS.
+
+![tia_core as drawn](../tia_core_layout.png)
+
+## Floorplan
+
+The cell is 259.7 um by 57.4 um (14,909 um2). It holds two rows of transistors and, to the right of the upper row, the feedback string and both capacitors.
+
+| region | contents, from left to right |
+|---|---|
+| lower row (NMOS) | enable inverter NMOS and input clamp, the stage 1 group (xn1, xnl1, xnr), the sink group (xla, xlb), stage 2 NMOS xn20 to xn23, stage 3 NMOS xn3 and the output diode xnl3 |
+| upper row (PMOS) | enable inverter PMOS with the headers of stage 1, its load and the replica in one avdd well, the three stage 1 PMOS wells (xpl1, xpr, xp1), the headers of stages 2 and 3 and the output diode in a second avdd well, the stage 2 chain, xp3 and xpl3 in their own wells |
+| right of the upper row | string xs1 to xs4 in its isolated p-well, Cc (28 um) and Cf (31.6 um) |
+
+Every device has its gate contacts on top, so every source and drain leaves downwards. Sources and drains go down on metal1 to horizontal metal2 tracks below the row, and gates go up to metal2 tracks above it. Vertical metal3 lines join the tracks of the two rows, and metal4 reaches the MIM top plates. Each group sits in its own ring of taps (p taps to vss, n taps to the well's net) with metal1 on both sides.
+
+## Matching
+
+| group | arrangement | why |
+|---|---|---|
+| xn1, xnr, xnl1 | 30 units of two 12.8 um fingers in the order A B C C B A, repeated five times, with a dummy unit at each end | the three devices share one centroid, so a gradient moves stage 1 and the replica alike |
+| xla, xlb | units of two 10 um fingers in the order A B B A between dummy units | n1 and vrep get the same load current from the one vload line |
+| xpl1, xpr, xp1 | three identical wells side by side in one orientation, each with a dummy finger at both ends, the replica well next to the stage 1 well | each body is its own source rail, so the three cannot share a well or interleave |
+
+Dummies tie every terminal to the well or substrate net, so LVS drops them. The sink size is set by sink_finger_w, sink_l and sink_units at the top of the script. An odd sink_units leaves xla one unit off centre.
+
+## Well of the string
+
+The four string segments sit in one p-well, which is tied to fb by its own ring of p taps. The p-well is isolated by a deep n-well drawn by the kit's `sky130::deep_nwell_draw`, whose n-well ring and n taps are tied to avdd on metal1. The extraction therefore finds no well net of its own, and LVS matches the schematic as written, with every string body on fb. The well junction appears in the extracted netlist as 48 fF between fb and avdd.
+
+## Ports
+
+Every port is a label on metal2 in the top cell.
+
+| port | track |
+|---|---|
+| avdd | header sources, left end of the upper row |
+| vss | source track under the lower row |
+| en | enable inverter gates, left end |
+| iin | stage 1 NMOS gate track above the lower row |
+| tia | line under the capacitors |
+| vrep | replica drain track under its well |
+| vg | string gate track |
+| vload | sink gate track |
+| fb | line from the string end to Cf |
+
+## Checks
+
+`signoff run signoff/tia_core.toml` gives SIGNOFF PASS on this layout: no DRC error in Magic's full rules or in the kit's KLayout deck (antenna and density rules are not run), an LVS match in netgen, and the planted fault (a missing via on a replica drain) caught by LVS. The extracted netlist carries 956 fF of wiring capacitance in all. The largest loads on the input side are 91 fF from fb to tia (beside Cf), 51 fF from iin to vss and 48 fF from fb to avdd (the string's well), against the 20 fF estimate of the schematic.
+
+The trip difference row (bench tia_offset, |iin - vrep| with the loop closed, limit 100 mV) gives these values in mV.
+
+| sink gate | schematic tt | layout tt | schematic ss | layout ss | schematic ff | layout ff |
+|---|---|---|---|---|---|---|
+| 0.46 V | 0.16 | 0.16 | 1.44 | 0.55 | 1.09 | 0.56 |
+| 0.56 V | 0.26 | 0.26 | 1.54 | 0.57 | 1.63 | 0.92 |
+| 0.63 V | 1.40 | 1.40 | 2.38 | 0.62 | 6.50 | 4.43 |
+| 0.68 V | 20.98 | 20.98 | 3.66 | 8.69 | 65.6 | 59.1 |
+
+The schematic and the layout agree at tt and differ at ss and ff, although the extraction adds only capacitance. The layout draws every finger as a device of its own, and the kit's corner models shift a multi-finger instance differently from the same fingers drawn apart. A 12.8 um by 2 um NMOS at 0.55 V, ss and -20 C carries 6.42 uA per 20 fingers as one `nf=20` instance and 6.37 uA as 20 single fingers, and the two agree at tt.
+
+## Failures met while drawing
+
+| failure | cause | fix |
+|---|---|---|
+| 54 Magic errors, metal1 spacing (met1.2), at the gate to drain ties of the diode units | the generator's box is not centred on the diffusion when only top gate contacts are drawn, so placing by the box centre put every device 0.155 um low | devices are placed by the lower edge of the box, which sits 0.13 um below the diffusion for an NMOS and 0.31 um for a PMOS (its n-well) |
+| LVS, en_n and en open at the enable inverter PMOS | two tracks were drawn from the vertical line towards the wrong side of the PMOS contacts | the tracks now run from the vertical line to the contact |
+| LVS refused the schematic | the estimated wire loads cw_iin, cw_tia, cw_vrep and cw_vg are ideal capacitors | removed from spice/tia_core.spice, the extraction supplies the wiring |
+| Magic could not write a cell "(UNNAMED)" | the empty startup cell was still loaded when every cell was saved | the script deletes it after loading tia_core |
+
+Two traps are avoided in the script. The MIM generator clamps a side to 30 um, so Cf is placed with its wmax and lmax raised to 31.6 um. LVS drops a shorted dummy only when its gate is tied as well, so every dummy gate goes to the ring.
+
+The figures come from extracted layout and schematic runs of `signoff run signoff/tia_core.toml` and `signoff sim signoff/tia_core.toml tia_offset --schematic` on this tree.
