@@ -1,13 +1,13 @@
 # tia_core layout
 
-# coarse sinks xla and xlb, each made of sink_units units of two fingers
+# size the coarse sinks xla and xlb, each sink_units units of two fingers
 set sink_finger_w 10
 set sink_l 2
 set sink_units 2
 
 set output_dir build/layout
 
-# Geometry helpers, all in um on the 5 nm grid
+# draw in um on the 5 nm grid
 
 proc grid {value} { return [expr {round($value * 200.0)}] }
 proc um {value} { return "[grid $value]i" }
@@ -60,10 +60,9 @@ proc gx {name k} { return [expr {[param $name cx] + ($k + 0.5 - [param $name nf]
 proc ybot {name} { return [expr {[param $name cy] - [param $name w] / 2.0}] }
 proc ytop {name} { return [expr {[param $name cy] + [param $name w] / 2.0}] }
 proc ypad {name} { return [expr {[ytop $name] + [param $name pad]}] }
-proc left {name} { return [expr {[cx $name 0] - 0.145}] }
 proc right {name} { return [expr {[cx $name [param $name nf]] + 0.145}] }
 
-# Take diffusion contacts down to the metal2 track at y
+# take diffusion contacts down to the metal2 track at y
 proc sd {name contacts y} {
     foreach k $contacts {
         set x [cx $name $k]
@@ -72,7 +71,7 @@ proc sd {name contacts y} {
     }
 }
 
-# Join the gate contacts of fingers k1 to k2, and take them up to the track at y
+# join the gate contacts of fingers k1 to k2, then go up to the track at y
 proc gate {name k1 k2 {y ""} {finger ""}} {
     set yp [ypad $name]
     set half [expr {[param $name l] / 2.0 - 0.02}]
@@ -85,7 +84,7 @@ proc gate {name k1 k2 {y ""} {finger ""}} {
     }
 }
 
-# Tie the gate to the drain contact 0, for a diode
+# tie the gate to drain contact 0
 proc diode {name} {
     set x [cx $name 0]
     set yp [ypad $name]
@@ -93,7 +92,7 @@ proc diode {name} {
     vline $x [ytop $name] $yp
 }
 
-# Short a dummy to the ring side at x_ring
+# short a dummy to the ring side at x_ring
 proc dummy {name x_ring} {
     set y [expr {[ybot $name] - 0.35}]
     set nf [param $name nf]
@@ -107,7 +106,7 @@ proc dummy {name x_ring} {
     }
 }
 
-# Rings of taps drawn by the kit, with first metal on both sides
+# draw a ring of taps with the kit's procedures, with metal1 on both sides
 proc ring_sides {x1 y1 x2 y2} {
     foreach x [list $x1 $x2] {
         box [um [expr {$x - 0.085}]] [um [expr {$y1 + 0.3}]] [um [expr {$x + 0.085}]] [um [expr {$y2 - 0.3}]]
@@ -125,12 +124,27 @@ proc ptap_ring {x1 y1 x2 y2} {
     ring_sides $x1 $y1 $x2 $y2
 }
 
-# Take a ring side down to the track at y
+# take a ring side down to the track at y
 proc ring_tie {x y_ring y} {
     vline $x $y [expr {$y_ring + 0.6}]
     via1 $x $y
 }
 
+# take a MIM top plate down to a metal2 line: metal4, via3, metal3, via2
+proc top_plate {x y_line cap_y1} {
+    rect m4 [expr {$x - 0.5}] [expr {$y_line + 0.8}] [expr {$x + 0.5}] [expr {$cap_y1 + 1.0}]
+    via3 $x [expr {$y_line + 1.0}]
+    trunk $x $y_line [expr {$y_line + 1.2}]
+    via2 $x $y_line
+}
+
+# take a MIM bottom plate down to a metal2 line
+proc bottom_plate {x y_line cap_y1} {
+    trunk $x $y_line [expr {$cap_y1 + 0.5}]
+    via2 $x $y_line
+}
+
+# label a port on metal
 proc pin {name layer x y} {
     centered $x $y 0.3 0.3
     label $name c $layer
@@ -144,7 +158,7 @@ proc build {} {
     catch {cellname delete (UNNAMED)}
     snap internal
 
-    # Tracks of row N (NMOS), sources and drains below, gates above
+    # set the tracks of the lower row, sources and drains below it and gates above
     set y_vss -1.6
     set y_n_a -2.4
     set y_n_b -3.2
@@ -153,12 +167,12 @@ proc build {} {
     set y_en_n_gate 16.6
     set y_gate3 18.0
 
-    # Shared horizontal lines between the rows and the passives
+    # set the lines between the rows
     set y_fb 18.0
     set y_n2 18.8
     set y_tia 19.6
 
-    # Tracks of row P (PMOS)
+    # set the tracks of the upper row
     set y_p_vrep 20.8
     set y_p_n1 21.6
     set y_rail_c 22.4
@@ -173,9 +187,7 @@ proc build {} {
     set n_ring_bottom -0.7
     set p_ring_bottom 25.4
 
-    # ---- Row N ----
-
-    # enable inverter and input clamp
+    # place the enable inverter NMOS and the input clamp
     set x -11.3
     mos xinv_n sky130_fd_pr__nfet_01v8 [expr {$x + [width 0.5 1] / 2}] 0 1 0.5 1
     set x [expr {[right xinv_n] + 0.8}]
@@ -265,7 +277,7 @@ proc build {} {
     set vload_x2 [expr {[gx [lindex $sinks end-1 0] 0] + 0.3}]
     track $y_gate1 $vload_x1 $vload_x2
 
-    # stage 2 and 3 NMOS and the output diode
+    # place the stage 2 and 3 NMOS and the output diode
     set ring3_x1 [expr {$ring2_x2 + 1.5}]
     set x [expr {$ring3_x1 + 0.7}]
     foreach name {xn20 xn21 xn22 xn23} {
@@ -280,7 +292,7 @@ proc build {} {
     ring_tie $ring3_x1 $n_ring_bottom $y_vss
     ring_tie $ring3_x2 $n_ring_bottom $y_vss
 
-    # series stack q20 to q22: the middle contact of each unit joins the outer ones below it
+    # chain q20 to q22, each middle contact to the outer ones of the unit before
     sd xn20 1 $y_vss
     sd xn20 {0 2} $y_n_a
     sd xn21 1 $y_n_a
@@ -304,9 +316,7 @@ proc build {} {
     set vss_x2 $ring3_x2
     track $y_vss $ring0_x1 $vss_x2
 
-    # ---- Row P ----
-
-    # headers of stage 1, its load and the replica, and the enable inverter, in one avdd well
+    # place the enable inverter PMOS and the headers of stage 1, its load and the replica
     set x -13.3
     mos xinv_p sky130_fd_pr__pfet_01v8 [expr {$x + [width 0.5 1] / 2}] $p_bottom 1 0.5 1
     set x [expr {[right xinv_p] + 0.8}]
@@ -364,7 +374,7 @@ proc build {} {
     track $y_p_n1 [expr {[cx xpl1 0] - 0.3}] [expr {[cx xp1 4] + 0.3}]
     track $y_p_vrep [expr {[cx xpr 0] - 0.3}] [expr {[cx xpr 4] + 0.3}]
 
-    # headers of stages 2 and 3 and of the output diode
+    # place the headers of stages 2 and 3 and of the output diode
     set h2_x1 [expr {$m_x2 + 2.2}]
     set x [expr {$h2_x1 + 0.7}]
     mos xhdl3 sky130_fd_pr__pfet_01v8 [expr {$x + [width 0.5 1] / 2}] $p_bottom 6 0.5 1
@@ -387,7 +397,7 @@ proc build {} {
     gate xhd2 0 0 $y_en_n
     track $y_en_n [expr {[gx xhd1 0] - 0.3}] [expr {[gx xhd2 0] + 0.3}]
 
-    # stage 2 PMOS: eight fingers in series on one diffusion, so p20 to p26 stay inside
+    # place the stage 2 PMOS as eight fingers in series on one diffusion, p20 to p26 inside
     set s2_x1 [expr {$h2_x2 + 2.2}]
     mos xp2 sky130_fd_pr__pfet_01v8_lvt [expr {$s2_x1 + 0.7 + [width 2 8] / 2}] $p_bottom 0.5 2 8
     set s2_x2 [expr {[right xp2] + 0.7}]
@@ -399,7 +409,7 @@ proc build {} {
     gate xp2 0 7 $y_p_gate 3
     track $y_rail_a [expr {[cx xhd2 0] - 0.3}] [expr {$s2_x2 + 0.3}]
 
-    # stage 3 PMOS and the output diode PMOS
+    # place the stage 3 PMOS and the output diode PMOS
     set s3_x1 [expr {$s2_x2 + 2.2}]
     mos xp3 sky130_fd_pr__pfet_01v8_lvt [expr {$s3_x1 + 0.7 + [width 2 1] / 2}] $p_bottom 6 2 1
     set s3_x2 [expr {[right xp3] + 0.7}]
@@ -425,10 +435,8 @@ proc build {} {
 
     set p_x2 $s4_x2
 
-    # ---- String in its own p-well ----
-
     # The string's p-well is tied to fb by its own tap ring, inside a deep n-well whose
-    # n-well ring is tied to avdd.
+    # n-well ring is tied to avdd. Its bodies are therefore fb, as in the schematic.
     set dnwell_x1 [expr {$p_x2 + 6.0}]
     set dnwell_y1 21.5
     set ring_x1 [expr {$dnwell_x1 + 2.0}]
@@ -446,6 +454,7 @@ proc build {} {
     sky130::deep_nwell_draw
     ptap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
 
+    # chain tia, s12, s23, s34 and fb on two tracks inside the ring
     set y_s1 [expr {$ring_y1 + 0.8}]
     set y_s2 [expr {$ring_y1 + 1.6}]
     set y_vg [expr {$ring_y2 + 0.9}]
@@ -468,7 +477,7 @@ proc build {} {
     foreach name {xs1 xs2 xs3 xs4} { gate $name 0 3 $y_vg }
     track $y_vg [expr {[gx xs1 0] - 0.3}] [expr {[gx xs4 0] + 0.3}]
 
-    # n-well ring of the deep n-well to avdd
+    # tie the n-well ring of the deep n-well to avdd
     set x_dnwell_tap [expr {$dnwell_x1 - 0.03}]
     box [um [expr {$x_dnwell_tap - 0.085}]] [um [expr {$dnwell_y1 + 0.5}]] [um [expr {$x_dnwell_tap + 0.085}]] [um [expr {$dnwell_y2 - 0.5}]]
     sky130::mcon_draw
@@ -476,10 +485,10 @@ proc build {} {
     via1 $x_dnwell_tap $y_avdd
     track $y_avdd [expr {$h1_x1 - 0.3}] [expr {$x_dnwell_tap + 0.3}]
 
-    # ---- Capacitors ----
-
+    # place Cc and Cf
     set cap_y1 22.0
     set x [expr {$dnwell_x2 + 3.0}]
+    # The generator clamps a side to 30 um unless wmax and lmax are raised with it (Cf).
     foreach {name side} {xcc 28 xcf 31.6} {
         box [um $x] [um $cap_y1] [um $x] [um $cap_y1]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side wmax $side lmax $side
@@ -495,25 +504,13 @@ proc build {} {
     lassign [dict get $device xcc] cc_x1 cc_x2
     lassign [dict get $device xcf] cf_x1 cf_x2
 
-    # top plate down to a metal2 line: metal4, via3, metal3, via2
-    proc top_plate {x y_line cap_y1} {
-        rect m4 [expr {$x - 0.5}] [expr {$y_line + 0.8}] [expr {$x + 0.5}] [expr {$cap_y1 + 1.0}]
-        via3 $x [expr {$y_line + 1.0}]
-        trunk $x $y_line [expr {$y_line + 1.2}]
-        via2 $x $y_line
-    }
-    proc bottom_plate {x y_line cap_y1} {
-        trunk $x $y_line [expr {$cap_y1 + 0.5}]
-        via2 $x $y_line
-    }
+    # take the plates down to their lines
     top_plate [expr {$cc_x1 + 6.0}] $y_n2 $cap_y1
     bottom_plate [expr {$cc_x1 + 2.0}] $y_tia $cap_y1
     top_plate [expr {$cf_x1 + 6.0}] $y_tia $cap_y1
     bottom_plate [expr {$cf_x1 + 2.0}] $y_fb $cap_y1
 
-    # ---- Vertical lines between the rows ----
-
-    # en, en_n and iin on the left
+    # join en, en_n and the clamp's iin on the left
     set x_en [expr {$ring0_x1 + 0.9}]
     set x_en_n [expr {$ring0_x1 + 2.4}]
     set x_iin_clamp [expr {$ring0_x2 + 0.75}]
@@ -530,7 +527,7 @@ proc build {} {
     foreach y [list $y_n_b $y_en_n_gate $y_p_vrep $y_en_n] { via2 $x_en_n $y }
     track $y_en_n [expr {$x_en_n - 0.3}] [expr {[gx xhd1 0] + 0.3}]
 
-    # iin: clamp, stage 1 NMOS gates and the stage 1 PMOS gate
+    # join iin to the stage 1 gates
     set x_iin_p [expr {[gx xp1 2] + 0.8}]
     set iin_units {}
     foreach unit $units { if {[lindex $unit 1] eq "xn1"} { lappend iin_units [gx [lindex $unit 0] 0] } }
@@ -543,7 +540,7 @@ proc build {} {
     via2 $x_iin_p $y_gate1
     via2 $x_iin_p $y_p_gate
 
-    # n1 and vrep of stage 1 and the replica
+    # join n1 and vrep of the two rows
     set x_n1_m [expr {[lindex [dict get $wells xpl1] 1] + 1.1}]
     set x_vrep_m [expr {[lindex [dict get $wells xpr] 1] + 1.1}]
     track $y_p_n1 [expr {[cx xpl1 0] - 0.3}] [expr {$x_n1_m + 0.3}]
@@ -555,7 +552,7 @@ proc build {} {
     via2 $x_vrep_m $y_n_b
     via2 $x_vrep_m $y_p_vrep
 
-    # n1 and vrep along row N, through the sinks to the stage 2 NMOS
+    # run n1 and vrep through the sinks to the stage 2 NMOS
     set x_n1_g3 [expr {($ring2_x2 + $ring3_x1) / 2}]
     track $y_n_a [expr {$n1_a_x1 - 0.3}] [expr {$x_n1_g3 + 0.3}]
     track $y_n_b [expr {$n1_a_x1 - 0.3}] [expr {[cx [lindex $sinks end-1 0] 2] + 0.3}]
@@ -564,14 +561,14 @@ proc build {} {
     via2 $x_n1_g3 $y_n_a
     via2 $x_n1_g3 $y_gate3
 
-    # n1 to the stage 2 PMOS gates
+    # take n1 to the stage 2 PMOS gates
     set x_n1_p [expr {[gx xp2 3] + 1.0}]
     track $y_p_gate [expr {[gx xp2 3] - 0.3}] [expr {$x_n1_p + 0.3}]
     trunk $x_n1_p $y_n_a $y_p_gate
     via2 $x_n1_p $y_n_a
     via2 $x_n1_p $y_p_gate
 
-    # n2: stage 2 outputs, stage 3 gates and Cc
+    # join n2 to the stage 3 gates and Cc
     set x_n2_p [expr {$s3_x1 - 1.1}]
     track $y_p_n1 [expr {[cx xp2 8] - 0.3}] [expr {$x_n2_p + 0.3}]
     track $y_p_n2 [expr {$x_n2_p - 0.3}] [expr {[gx xp3 0] + 0.3}]
@@ -584,7 +581,7 @@ proc build {} {
     foreach y [list $y_n_b $y_gate3 $y_n2] { via2 $x_n2_n $y }
     track $y_n2 [expr {$x_n2_p - 0.3}] [expr {$x_n2_n + 0.3}]
 
-    # tia: stage 3, the output diode, Cc, Cf and the string
+    # join tia to the output diodes, Cc, Cf and the string
     set x_tia_p [expr {$s4_x1 - 1.1}]
     track $y_p_vrep [expr {[cx xp3 0] - 0.3}] [expr {[cx xpl3 0] + 0.3}]
     trunk $x_tia_p $y_tia $y_p_vrep
@@ -600,13 +597,13 @@ proc build {} {
     via2 $x_tia_string $y_s1
     track $y_tia [expr {$x_tia_p - 0.3}] [expr {$x_tia_n + 0.3}]
 
-    # fb: string end, its p-well and Cf
+    # join fb to Cf
     trunk $x_fb_string $y_fb $y_s1
     via2 $x_fb_string $y_fb
     via2 $x_fb_string $y_s1
     track $y_fb [expr {$x_fb_string - 0.3}] [expr {$cf_x1 + 2.3}]
 
-    # ---- Ports ----
+    # label the ports in the schematic's order
     pin avdd metal2 [expr {$h1_x1 + 0.5}] $y_avdd
     pin vss metal2 [expr {$ring0_x1 + 0.5}] $y_vss
     pin en metal2 [expr {$x_en + 0.0}] [expr {$y_en}]
@@ -617,7 +614,7 @@ proc build {} {
     pin vload metal2 [expr {$vload_x1 + 0.5}] $y_gate1
     pin fb metal2 [expr {$x_fb_string + 1.0}] $y_fb
 
-    # ---- Check and write ----
+    # check and write
     select top cell
     drc check
     drc catchup
