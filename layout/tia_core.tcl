@@ -1,9 +1,9 @@
 # tia_core layout
 
-# size the coarse sinks xla and xlb, each sink_units units of two fingers
-set sink_finger_w 10
+# size the coarse sinks xla and xlb as in the schematic
+set sink_w 40
 set sink_l 2
-set sink_units 2
+set sink_nf 4
 
 set output_dir build/layout
 
@@ -152,7 +152,7 @@ proc pin {name layer x y} {
 }
 
 proc build {} {
-    global sink_finger_w sink_l sink_units output_dir device
+    global sink_w sink_l sink_nf output_dir device
 
     load tia_core
     catch {cellname delete (UNNAMED)}
@@ -240,41 +240,36 @@ proc build {} {
     }
     set n1_a_x1 [cx [lindex $units 1 0] 0]
 
-    # The two coarse sinks interleave as A B B A between dummies, so that n1 and vrep get the
-    # same load current from one gate line. An odd sink_units leaves xla one unit off centre.
+    # The two coarse sinks share one diffusion and their drains alternate along it, so the
+    # fingers run A B B A A B B A and both sinks have their centroid in the middle. n1 and vrep
+    # then get the same load current from the one vload line. A dummy closes each end.
     set ring2_x1 [expr {$ring1_x2 + 1.5}]
-    set x0 [expr {$ring2_x1 + 0.7 + [width $sink_l 2] / 2}]
-    set pattern [list dummy]
-    for {set u 0} {$u < 2 * $sink_units} {incr u} {
-        lappend pattern [expr {($u % 4 == 0 || $u % 4 == 3) ? "xla" : "xlb"}]
-    }
-    lappend pattern dummy
-    set count [dict create]
-    set sinks {}
-    for {set u 0} {$u < [llength $pattern]} {incr u} {
-        set role [lindex $pattern $u]
-        dict incr count $role
-        set name "sink_${role}_[dict get $count $role]"
-        mos $name sky130_fd_pr__nfet_01v8 [expr {$x0 + $u * $unit_pitch}] 0 $sink_finger_w $sink_l 2
-        lappend sinks [list $name $role]
-    }
-    set first [lindex $sinks 0 0]
-    set last [lindex $sinks end 0]
-    set ring2_x2 [expr {[right $last] + 0.7}]
-    ptap_ring $ring2_x1 $n_ring_bottom $ring2_x2 [expr {[ypad $first] + 0.85}]
+    set sink_finger [expr {$sink_w / double($sink_nf)}]
+    set sink_fingers [expr {2 * $sink_nf}]
+    set x [expr {$ring2_x1 + 0.7}]
+    mos sink_dummy_1 sky130_fd_pr__nfet_01v8 [expr {$x + [width $sink_l 2] / 2}] 0 $sink_finger $sink_l 2
+    set x [expr {[right sink_dummy_1] + 0.63}]
+    mos sinks sky130_fd_pr__nfet_01v8 [expr {$x + [width $sink_l $sink_fingers] / 2}] 0 $sink_finger $sink_l $sink_fingers
+    set x [expr {[right sinks] + 0.63}]
+    mos sink_dummy_2 sky130_fd_pr__nfet_01v8 [expr {$x + [width $sink_l 2] / 2}] 0 $sink_finger $sink_l 2
+    set ring2_x2 [expr {[right sink_dummy_2] + 0.7}]
+    ptap_ring $ring2_x1 $n_ring_bottom $ring2_x2 [expr {[ypad sinks] + 0.85}]
     ring_tie $ring2_x1 $n_ring_bottom $y_vss
     ring_tie $ring2_x2 $n_ring_bottom $y_vss
-    dummy $first $ring2_x1
-    dummy $last $ring2_x2
-    foreach unit $sinks {
-        lassign $unit name role
-        switch $role {
-            xla { sd $name {0 2} $y_n_a; sd $name 1 $y_vss; gate $name 0 1 $y_gate1 }
-            xlb { sd $name {0 2} $y_n_b; sd $name 1 $y_vss; gate $name 0 1 $y_gate1 }
+    dummy sink_dummy_1 $ring2_x1
+    dummy sink_dummy_2 $ring2_x2
+    for {set k 0} {$k <= $sink_fingers} {incr k} {
+        if {$k % 2} {
+            sd sinks $k $y_vss
+        } elseif {$k % 4 == 0} {
+            sd sinks $k $y_n_a
+        } else {
+            sd sinks $k $y_n_b
         }
     }
-    set vload_x1 [expr {[gx [lindex $sinks 1 0] 0] - 0.3}]
-    set vload_x2 [expr {[gx [lindex $sinks end-1 0] 0] + 0.3}]
+    gate sinks 0 [expr {$sink_fingers - 1}] $y_gate1 $sink_nf
+    set vload_x1 [expr {[gx sinks 0] - 0.3}]
+    set vload_x2 [expr {[gx sinks [expr {$sink_fingers - 1}]] + 0.3}]
     track $y_gate1 $vload_x1 $vload_x2
 
     # place the stage 2 and 3 NMOS and the output diode
@@ -555,7 +550,7 @@ proc build {} {
     # run n1 and vrep through the sinks to the stage 2 NMOS
     set x_n1_g3 [expr {($ring2_x2 + $ring3_x1) / 2}]
     track $y_n_a [expr {$n1_a_x1 - 0.3}] [expr {$x_n1_g3 + 0.3}]
-    track $y_n_b [expr {$n1_a_x1 - 0.3}] [expr {[cx [lindex $sinks end-1 0] 2] + 0.3}]
+    track $y_n_b [expr {$n1_a_x1 - 0.3}] [expr {[cx sinks [expr {2 * $sink_nf}]] + 0.3}]
     track $y_gate3 [expr {$x_n1_g3 - 0.3}] [expr {[gx xn23 0] + 0.3}]
     trunk $x_n1_g3 $y_n_a $y_gate3
     via2 $x_n1_g3 $y_n_a

@@ -6,7 +6,7 @@ The TIA core is drawn by layout/tia_core.tcl, a Magic script that places every d
 
 ## Floorplan
 
-The cell is 259.7 um by 57.4 um (14,909 um2). It holds two rows of transistors and, to the right of the upper row, the feedback string and both capacitors.
+The cell is 257.0 um by 57.4 um (14,750 um2). It holds two rows of transistors and, to the right of the upper row, the feedback string and both capacitors.
 
 | region | contents, from left to right |
 |---|---|
@@ -21,10 +21,10 @@ Every device has its gate contacts on top, so every source and drain leaves down
 | group | arrangement | why |
 |---|---|---|
 | xn1, xnr, xnl1 | 30 units of two 12.8 um fingers in the order A B C C B A, repeated five times, with a dummy unit at each end | the three devices share one centroid, so a gradient moves stage 1 and the replica alike |
-| xla, xlb | units of two 10 um fingers in the order A B B A between dummy units | n1 and vrep get the same load current from the one vload line |
+| xla, xlb | eight 10 um fingers on one diffusion, whose drains alternate so that the fingers run A B B A A B B A, with a dummy unit at each end | n1 and vrep get the same load current from the one vload line |
 | xpl1, xpr, xp1 | three identical wells side by side in one orientation, each with a dummy finger at both ends, the replica well next to the stage 1 well | each body is its own source rail, so the three cannot share a well or interleave |
 
-Dummies tie every terminal to the well or substrate net, so LVS drops them. The sink size is set by sink_finger_w, sink_l and sink_units at the top of the script. An odd sink_units leaves xla one unit off centre.
+Dummies tie every terminal to the well or substrate net, so LVS drops them. The sink size is set by sink_w, sink_l and sink_nf at the top of the script, as in the schematic. An odd sink_nf leaves the pattern one finger off centre.
 
 ## Well of the string
 
@@ -48,7 +48,7 @@ Every port is a label on metal2 in the top cell.
 
 ## Checks
 
-`signoff run signoff/tia_core.toml` gives SIGNOFF PASS on this layout: no DRC error in Magic's full rules or in the kit's KLayout deck (antenna and density rules are not run), an LVS match in netgen, and the planted fault (a missing via on a replica drain) caught by LVS. The extracted netlist carries 956 fF of wiring capacitance in all. The largest loads on the input side are 91 fF from fb to tia (beside Cf), 51 fF from iin to vss and 48 fF from fb to avdd (the string's well), against the 20 fF estimate of the schematic.
+`signoff run signoff/tia_core.toml` gives SIGNOFF PASS on this layout: no DRC error in Magic's full rules or in the kit's KLayout deck (antenna and density rules are not run), an LVS match in netgen, and the planted fault (a missing via on a replica drain) caught by LVS. The extracted netlist carries 950 fF of wiring capacitance in all. The largest loads on the input side are 91 fF from fb to tia (beside Cf), 51 fF from iin to vss and 48 fF from fb to avdd (the string's well), against the 20 fF estimate of the schematic.
 
 The trip difference row (bench tia_offset, |iin - vrep| with the loop closed, limit 100 mV) gives these values in mV.
 
