@@ -48,7 +48,7 @@ Every port is a label on metal2 in the top cell.
 
 ## Checks
 
-`signoff run signoff/tia_core.toml` gives SIGNOFF PASS on this layout: no DRC error in Magic's full rules or in the kit's KLayout deck (antenna and density rules are not run), an LVS match in netgen, and the planted fault (a missing via on a replica drain) caught by LVS. The extracted netlist carries 950 fF of wiring capacitance in all. The largest loads on the input side are 91 fF from fb to tia (beside Cf), 51 fF from iin to vss and 48 fF from fb to avdd (the string's well), against the 20 fF estimate of the schematic.
+`signoff run signoff/tia_core.toml` gives SIGNOFF PASS on this layout: no DRC error in Magic's full rules or in the kit's KLayout deck (antenna and density rules are not run), an LVS match in netgen, and the planted fault (a missing via on a replica drain) caught by LVS. The extracted netlist carries 950 fF of wiring capacitance in all. On the input side the largest loads are 51 fF from iin to vss and 48 fF from fb to avdd (the string's well), against the 20 fF estimate of the schematic. Magic also reports the metal4 over metal3 overlap of each MIM as wiring beside the device, 88 fF across Cc and 91 fF across Cf, about 5% of each capacitor.
 
 The trip difference row (bench tia_offset, |iin - vrep| with the loop closed, limit 100 mV) gives these values in mV.
 
