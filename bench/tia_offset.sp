@@ -1,16 +1,30 @@
 * Trip difference of tia_core, stage 1 against the replica
-* The loop is closed (fb on iin) and only the 1 pF photodiode holds the input. The sink gate
-* levels give about 0.5, 5, 20 and 45 uA in each sink at tt, and stay fixed at every corner.
-* vg sits at its fine 15 level at tt, vtrip0 (0.54 V) plus the 0.39 V of the gain_ctrl diode.
-.param vload_level=0.46
+* The loop is closed (fb on iin) and only the 1 pF photodiode holds the input. A kit nfet of the
+* sink size, diode-connected, sets vload from a bench current, so each sink carries about that
+* current. vg sits at its fine 15 level at tt, vtrip0 (0.54 V) plus the 0.39 V of the gain_ctrl
+* diode.
+
+* pick the sink currents of the corner
+* These are the loads that the servo sets in the chain at coarse 3 to 0 (review_op on the
+* schematic). They differ about three times between ss and ff, and a load above about 15 uA
+* drives iin below 0.4 V at ss, so the supply of the corner picks its own list.
+.param slow = {vdd < 1.75 ? 1 : 0}
+.param fast = {vdd > 1.85 ? 1 : 0}
+.param typical = {1 - slow - fast}
+.param load3 = {slow * 3.6u + typical * 7.7u + fast * 13.5u}
+.param load2 = {slow * 8.1u + typical * 16.5u + fast * 27.7u}
+.param load1 = {slow * 11.1u + typical * 22.2u + fast * 36.9u}
+.param load0 = {slow * 13.2u + typical * 26.1u + fast * 43.2u}
+.param coarse_load = 3
+.param sink_current = {coarse_load == 3 ? load3 : coarse_load == 2 ? load2 : coarse_load == 1 ? load1 : load0}
 
 Vavdd avdd 0 {vdd}
 Ven en_source 0 {vdd}
 Ren en_source en 1k
 Vvg vg_source 0 0.92
 Rvg vg_source vg 10k
-Vvload vload_source 0 {vload_level}
-Rvload vload_source vload 10k
+Iload avdd vload {sink_current}
+xdiode vload vload 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.6 as=8.6 pd=41.12 ps=61.72
 Cpd iin 0 1p
 
 Xdut avdd 0 en iin tia vrep vg vload iin tia_core
@@ -18,13 +32,13 @@ Xdut avdd 0 en iin tia vrep vg vload iin tia_core
 .control
 set num_threads=1
 
-* print the trip difference at each sink level
-foreach level 0.46 0.56 0.63 0.68
-  alterparam vload_level = $level
+* print the trip difference at each coarse load
+foreach coarse 3 2 1 0
+  alterparam coarse_load = $coarse
   reset
   op
   let offset_mv = abs(v(iin) - v(vrep)) * 1000
-  echo "vload $level V: iin $&v(iin) V, vrep $&v(vrep) V, tia $&v(tia) V"
+  echo "coarse $coarse load, $&@iload[dc] A: iin $&v(iin) V, vrep $&v(vrep) V, tia $&v(tia) V, vload $&v(vload) V"
   print offset_mv
 end
 .endc

@@ -53,7 +53,7 @@ The drawn TIA core has its own configuration, `signoff/tia_core.toml` (kind anal
 
 | row | figure | limit | worst value | corner |
 |---|---|---|---|---|
-| trip_offset | stage 1 trip against the replica, loop closed, four sink gate levels | at most 100 mV | 59.1 mV | ff |
+| trip_offset | stage 1 trip against the replica, loop closed, the load of every coarse setting | at most 10 mV | 5.44 mV | ff |
 | area | tia_core as drawn | | 14,750 um2 | |
 
 Rows that are not met, or whose parts are not built yet, are listed with their reason in `signoff/pending`, which CI prints.

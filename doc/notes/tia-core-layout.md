@@ -50,14 +50,16 @@ Every port is a label on metal2 in the top cell.
 
 `signoff run signoff/tia_core.toml` gives SIGNOFF PASS on this layout: no DRC error in Magic's full rules or in the kit's KLayout deck (antenna and density rules are not run), an LVS match in netgen, and the planted fault (a missing via on a replica drain) caught by LVS. The extracted netlist carries 950 fF of wiring capacitance in all. On the input side the largest loads are 51 fF from iin to vss and 48 fF from fb to avdd (the string's well), against the 20 fF estimate of the schematic. Magic also reports the metal4 over metal3 overlap of each MIM as wiring beside the device, 88 fF across Cc and 91 fF across Cf, about 5% of each capacitor.
 
-The trip difference row (bench tia_offset, |iin - vrep| with the loop closed, limit 100 mV) gives these values in mV.
+The trip difference row (bench tia_offset, |iin - vrep| with the loop closed, limit 10 mV) sets each sink to the load that the servo gives in the chain at that coarse setting and corner, through a diode of the sink size. It gives these values in mV.
 
-| sink gate | schematic tt | layout tt | schematic ss | layout ss | schematic ff | layout ff |
+| coarse load | schematic tt | layout tt | schematic ss | layout ss | schematic ff | layout ff |
 |---|---|---|---|---|---|---|
-| 0.46 V | 0.16 | 0.16 | 1.44 | 0.55 | 1.09 | 0.56 |
-| 0.56 V | 0.26 | 0.26 | 1.54 | 0.57 | 1.63 | 0.92 |
-| 0.63 V | 1.40 | 1.40 | 2.38 | 0.62 | 6.50 | 4.43 |
-| 0.68 V | 20.98 | 20.98 | 3.66 | 8.69 | 65.6 | 59.1 |
+| 3 (7.7, 3.6, 13.5 uA) | 0.34 | 0.34 | 1.76 | 0.60 | 1.57 | 0.88 |
+| 2 (16.5, 8.1, 27.7 uA) | 0.87 | 0.87 | 2.42 | 0.62 | 2.89 | 1.80 |
+| 1 (22.2, 11.1, 36.9 uA) | 1.76 | 1.76 | 3.05 | 0.43 | 4.96 | 3.29 |
+| 0 (26.1, 13.2, 43.2 uA) | 3.02 | 3.02 | 3.42 | 0.08 | 7.83 | 5.44 |
+
+The difference grows with the load because the loop holds the stage-1 drain at the trip point of stage 2, while the replica's drain follows its gate down, so the two NMOS devices see different drain voltages. An earlier form of the bench held the sink gates at four fixed voltages at every corner, which loaded stage 1 far beyond the servo's range at ff (72 uA, iin near 0.13 V) and below it at tt.
 
 The schematic and the layout agree at tt and differ at ss and ff, although the extraction adds only capacitance. The layout draws every finger as a device of its own, and the kit's corner models shift a multi-finger instance differently from the same fingers drawn apart. A 12.8 um by 2 um NMOS at 0.55 V, ss and -20 C carries 6.42 uA per 20 fingers as one `nf=20` instance and 6.37 uA as 20 single fingers, and the two agree at tt.
 
