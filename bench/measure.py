@@ -138,6 +138,25 @@ def phase_margin_deg(freq, gain):
     return 180 + crossing_phase
 
 
+# Gain table
+
+def gain_table_steps(table):
+    """Coarse span at fine 15 and the smallest fine step of a gain table.
+
+    table[coarse][fine] is the transimpedance in dB, with coarse 3 and fine 15
+    the highest setting. A fine step is tz(fine + 1) - tz(fine) at one coarse
+    setting, so a step that goes the wrong way is negative.
+    """
+    rows = np.asarray(table, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] < 2:
+        raise MeasureError(f"gain table of shape {rows.shape} needs at least 2 coarse and 2 fine codes")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError("gain table holds a value that is not finite")
+    span = rows[-1, -1] - rows[0, -1]
+    step = float(np.min(np.diff(rows, axis=1)))
+    return float(span), step
+
+
 # Time domain
 
 def harmonic_distortion_dbc(time, values, fundamental, periods=2, harmonics=9):

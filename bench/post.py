@@ -8,9 +8,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, bandwidth_hz, column, crossing_time, harmonic_distortion_dbc,
-                     integrated_noise, loop_gain, phase_margin_deg, read_table, report,
-                     transimpedance_db, value_at, window_mean)
+from measure import (MeasureError, bandwidth_hz, column, crossing_time, gain_table_steps,
+                     harmonic_distortion_dbc, integrated_noise, loop_gain, phase_margin_deg, read_table,
+                     report, transimpedance_db, value_at, window_mean)
 
 SETTINGS = [(coarse, fine) for coarse in range(4) for fine in (0, 15)]
 THD_INPUT_RMS = 10e-6 / 2 / math.sqrt(2)
@@ -51,6 +51,28 @@ def bw(folder):
         report("bw_khz", value / 1e3)
 
 
+def gain_table(folder):
+    rows = []
+    for coarse in range(4):
+        row = []
+        for fine in range(16):
+            table, path = load(folder, f"gain_c{coarse}_f{fine}.dat")
+            row.append(transimpedance_db(column(table, "frequency", path), differential(table, path)))
+        rows.append(row)
+    span, step = gain_table_steps(rows)
+
+    # keep the whole table beside the run for the notes
+    path = os.path.join(folder, "gain_table.csv")
+    with open(path, "w") as handle:
+        handle.write("coarse," + ",".join(f"fine{fine}" for fine in range(16)) + "\n")
+        for coarse, row in enumerate(rows):
+            handle.write(f"{coarse}," + ",".join(f"{value:.2f}" for value in row) + "\n")
+    print(f"gain table written to {path}")
+
+    report("coarse_span_db", span)
+    report("fine_step_min_db", step)
+
+
 def noise(folder):
     table, path = load(folder, "noise.dat")
     freq = column(table, "frequency", path)
@@ -85,6 +107,8 @@ def stab(folder):
     for coarse, fine in SETTINGS:
         tag = f"c{coarse}_f{fine}"
         report("pm_amp_deg", loop_margin(folder, "drv", tag, "v(drv_in)", "v(drv_fb)", "i(vprobe_drv)"))
+        report("pm_amp_deg", loop_margin(folder, "servo", tag, "v(servo_in)", "v(servo_fb)", "i(vprobe_servo)"))
+        report("pm_amp_deg", loop_margin(folder, "trip", tag, "v(trip_in)", "v(trip_fb)", "i(vprobe_trip)"))
         report("pm_amp_deg", loop_margin(folder, "opp", tag, "v(outp_i)", "v(outp_a)", "i(vprobe_p)"))
         report("pm_amp_deg", loop_margin(folder, "opn", tag, "v(outn_i)", "v(outn_a)", "i(vprobe_n)"))
 
@@ -181,7 +205,7 @@ def power(folder):
         report("power_mw", (analog + logic + max(reference, 0)) * 1e3)
 
 
-BENCHES = {"tz": tz, "bw": bw, "noise": noise, "thd": thd, "stab": stab, "cm": cm, "trim": trim,
+BENCHES = {"tz": tz, "bw": bw, "gain_table": gain_table, "noise": noise, "thd": thd, "stab": stab, "cm": cm, "trim": trim,
            "chip": chip, "chip_low": chip_low, "pd": pd, "pd_stopped": pd_stopped,
            "power": power}
 

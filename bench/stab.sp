@@ -1,9 +1,9 @@
-* Loop gain of the TIA, the gate driver and the converter op-amps
+* Loop gain of the TIA, the gain-control loops and the converter op-amps
 .param coarse_code=3 fine_code=15 dcoc_code=8 idc=0
 .include bench/afe_frame.spice
 .include spice/sdc.spice
 .include spice/afe.spice
-Xafe avdd 0 iin fb drv_in drv_fb ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
+Xafe avdd 0 iin fb drv_in drv_fb servo_in servo_fb trip_in trip_fb ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
 + en_bias en_tia en_sdc clamp outp_a outn_a outp_i outn_i outp outn afe
 
 * loop probes, load side on the + node
@@ -11,6 +11,10 @@ Vprobe_tia iin fb dc 0 ac 0
 Iprobe_tia 0 iin dc 0 ac 0
 Vprobe_drv drv_in drv_fb dc 0 ac 0
 Iprobe_drv 0 drv_in dc 0 ac 0
+Vprobe_servo servo_in servo_fb dc 0 ac 0
+Iprobe_servo 0 servo_in dc 0 ac 0
+Vprobe_trip trip_in trip_fb dc 0 ac 0
+Iprobe_trip 0 trip_in dc 0 ac 0
 Vprobe_p outp_i outp_a dc 0 ac 0
 Iprobe_p 0 outp_i dc 0 ac 0
 Vprobe_n outn_i outn_a dc 0 ac 0
@@ -55,6 +59,30 @@ foreach coarse 0 1 2 3
     set outfile = stab_drv_{$tag}_i.dat
     wrdata $outfile i(vprobe_drv)
     alter @iprobe_drv[acmag] = 0
+
+    * inject at the load gates of the coarse servo
+    alter @vprobe_servo[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_servo_{$tag}_v.dat
+    wrdata $outfile v(servo_in) v(servo_fb)
+    alter @vprobe_servo[acmag] = 0
+    alter @iprobe_servo[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_servo_{$tag}_i.dat
+    wrdata $outfile i(vprobe_servo)
+    alter @iprobe_servo[acmag] = 0
+
+    * inject at the vtrip0 buffer input
+    alter @vprobe_trip[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_trip_{$tag}_v.dat
+    wrdata $outfile v(trip_in) v(trip_fb)
+    alter @vprobe_trip[acmag] = 0
+    alter @iprobe_trip[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_trip_{$tag}_i.dat
+    wrdata $outfile i(vprobe_trip)
+    alter @iprobe_trip[acmag] = 0
 
     * inject at the positive op-amp output
     alter @vprobe_p[acmag] = 1

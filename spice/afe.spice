@@ -1,14 +1,14 @@
 * Analog front end
-.subckt afe avdd vss iin fb drv_in drv_fb ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
+.subckt afe avdd vss iin fb drv_in drv_fb servo_in servo_fb trip_in trip_fb ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
 + en_bias en_tia en_sdc clamp outp_a outn_a outp_i outn_i outp outn
 
 * bias currents
-Xbias avdd vss ibias en_bias ibp_tia ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn bias
+Xbias avdd vss ibias en_bias ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn bias
 
 * TIA and its gain control
-Xtia avdd vss en_tia iin tia vrep vg sel0 sel1 sel2 sel3 ibp_tia fb tia_core
-Xgain avdd vss en_tia iin tia vrep vg sel0 sel1 sel2 sel3 coarse0 coarse1 fine0 fine1 fine2 fine3
-+ ibp_gc ibn_gc drv_in drv_fb gain_ctrl
+Xtia avdd vss en_tia iin tia vrep vg servo_in fb tia_core
+Xgain avdd vss en_tia iin tia vrep vg servo_fb coarse0 coarse1 fine0 fine1 fine2 fine3
++ ibp_gc ibn_gc drv_in drv_fb trip_in trip_fb gain_ctrl
 
 * level shift and single-to-differential conversion
 Xdcoc avdd vss en_sdc tia vrep dcoc0 dcoc1 dcoc2 dcoc3 sig_ls ref_ls ibn_dcoc dcoc
@@ -19,6 +19,7 @@ Xclamp avdd vss clamp outp_i outn_i vcm outp outn out_clamp
 Cw_tia tia vss 20f
 Cw_vrep vrep vss 20f
 Cw_vg vg vss 15f
+Cw_load servo_fb vss 20f
 Cw_sig sig_ls vss 20f
 Cw_ref ref_ls vss 20f
 Cw_outp outp_i vss 15f

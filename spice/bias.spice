@@ -1,5 +1,5 @@
 * Bias current mirrors
-.subckt bias avdd vss ibias en ibp_tia ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn
+.subckt bias avdd vss ibias en ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn
 
 * make en_n
 xinv_p en_n en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, long L for leakage
@@ -24,11 +24,8 @@ xoff_p pdiode en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 cwire_p pdiode vss 20f $ wire load, gate line along the PMOS row
 
 * PMOS sources
-xhdr_tia psrc_tia en_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ header, matches the diode header drop
-xsource_tia ibp_tia pdiode psrc_tia avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, long L for output resistance
-
-xhdr_gc psrc_gc en_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ header
-xsource_gc ibp_gc pdiode psrc_gc avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+xhdr_gc psrc_gc en_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ header, matches the diode header drop
+xsource_gc ibp_gc pdiode psrc_gc avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, long L for output resistance
 
 xhdr_opp psrc_opp en_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ header
 xsource_opp ibp_opp pdiode psrc_opp avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
@@ -37,7 +34,6 @@ xhdr_opn psrc_opn en_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.
 xsource_opn ibp_opn pdiode psrc_opn avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
 
 * output wire loads
-cwire_tia ibp_tia vss 40f $ wire load, route to tia_core
 cwire_gc ibp_gc vss 40f $ wire load, route to gain_ctrl
 cwire_ngc ibn_gc vss 40f $ wire load, route to gain_ctrl
 cwire_dcoc ibn_dcoc vss 40f $ wire load, route to dcoc

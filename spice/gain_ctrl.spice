@@ -1,6 +1,6 @@
 * Gain control with gate bootstrap
-.subckt gain_ctrl avdd vss en iin tia vrep vg sel0 sel1 sel2 sel3 coarse0 coarse1 fine0 fine1 fine2 fine3 ibp ibn
-+ drv_in drv_fb
+.subckt gain_ctrl avdd vss en iin tia vrep vg vload coarse0 coarse1 fine0 fine1 fine2 fine3 ibp ibn
++ drv_in drv_fb trip_in trip_fb
 
 * make enable and code complements
 xienp en_n en avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives headers and clamps
@@ -18,23 +18,17 @@ xic0n coarse0_n coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 a
 xic1p coarse1_n coarse1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
 xic1n coarse1_n coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for low leakage
 
-* decode coarse into one-hot selects
+* decode coarse 0 and coarse 3
 xd0pa dp0 coarse1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 series pull-up, long L for low leakage
 xd0pb sel0 coarse0 dp0 avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 series pull-up, long L for low leakage
 xd0na sel0 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR2 pull-down
 xd0nb sel0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR2 pull-down
-xd1pa dp1 coarse1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 series pull-up, long L for low leakage
-xd1pb sel1 coarse0_n dp1 avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 series pull-up, long L for low leakage
-xd1na sel1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR2 pull-down
-xd1nb sel1 coarse0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR2 pull-down
-xd2pa dp2 coarse1_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 series pull-up, long L for low leakage
-xd2pb sel2 coarse0 dp2 avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 series pull-up, long L for low leakage
-xd2na sel2 coarse1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR2 pull-down
-xd2nb sel2 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR2 pull-down
 xd3pa dp3 coarse1_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 series pull-up, long L for low leakage
 xd3pb sel3 coarse0_n dp3 avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR2 series pull-up, long L for low leakage
 xd3na sel3 coarse1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR2 pull-down
 xd3nb sel3 coarse0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR2 pull-down
+xis0p sel0_n sel0 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+xis0n sel0_n sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for low leakage
 
 * take the bias currents
 xhb rail_bias en_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ header for the ibn mirror branches
@@ -49,7 +43,44 @@ xht rail_trip en_n avdd avdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.4
 xtp vtrip0 vtrip0 rail_trip rail_trip sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one 0.5 um stage 1 finger of five
 xtn vtrip0 vtrip0 vss vss sky130_fd_pr__nfet_01v8 w=51.2 l=2 nf=4 ad=7.168 as=11.01 pd=52.32 ps=78.52 $ four 12.8 um stage 1 fingers of twenty
 
-* sum vtrip0 and beta (tia - vrep)
+* hold vtrip0 - vrep at n UT ln N
+* The pair is unequal on purpose. At equal currents its offset is n UT ln N, where N is the
+* number of enabled vrep-side units over the two vtrip0-side units (1.5, 3, 6 and 12 at coarse
+* 3 to 0). The string then steps by about N at fine 15 at every corner. Group a stays on, so
+* coarse 3 keeps a load and the servo never rails. The pair is lvt because vtrip0 sits near
+* 0.57 V at ss and a standard device would leave the tail no headroom.
+xhs rail_servo en_n avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ header, 1 uA branch
+xsm servo_mirror servo_mirror rail_servo rail_servo sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode on the vrep side
+xso vload servo_mirror rail_servo rail_servo sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output, a rising vrep raises vload
+xst servo_tail ibp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA tail, a fifth of the ibp diode
+xsn vload vtrip0 servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two units of W 10, 50 nA per square
+xwa servo_mirror vrep servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ group a, three units, always on
+xwb drain_b vrep servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ group b, three units
+xwc drain_c vrep servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ group c, six units
+xwd drain_d vrep servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ group d, twelve units
+xsb drain_b sel3 servo_mirror avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ open at coarse 3, lvt passes 1 V at ss
+xsc drain_c coarse1 servo_mirror avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ open at coarse 2 and 3
+xsd drain_d sel0_n servo_mirror avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ closed at coarse 0 alone
+xsoff vload en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ grounds vload in power-down
+xcs vload vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, dominant pole of the servo loop
+
+* buffer vtrip0 for the summing chain
+* A copy of the gate driver at unity gain. The summing chain would otherwise draw up to 0.2 uA
+* from vtrip0, which varies with the coarse code. The inverting input (trip_in) and the output
+* (trip_fb) leave as ports, which the level above ties together, so that a testbench can break
+* the loop.
+xhf rail_buffer en_n avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ header as the driver
+xft buffer_tail ibp vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 uA tail
+xf1 buffer_mirror trip_in buffer_tail vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ input pair as the driver
+xf2 buffer_first vtrip0 buffer_tail vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ input pair
+xf3 buffer_mirror buffer_mirror rail_buffer rail_buffer sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xf4 buffer_first buffer_mirror rail_buffer rail_buffer sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xf5 trip_fb buffer_first rail_buffer rail_buffer sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second stage, 4 uA
+xf6 trip_fb ibp vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 5 uA sink
+xcf buffer_first buffer_zero sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ Miller capacitor, 3.2 pF
+xrf buffer_zero trip_fb vss sky130_fd_pr__res_high_po_0p35 l=74 $ nulling resistor, 75 kohm
+
+* sum the buffered vtrip0 and beta (tia - vrep)
 * R2 / R1 = 3 / 7 sets beta to 0.43. Abulk / 2 (about 0.6) would cancel the square term fully but makes
 * the weak-inversion string expand at the highest setting. At 0.43 the 100 nA point stays within 10% of I R.
 xrplus_a0 tia plus_a1 vss sky130_fd_pr__res_high_po_0p35 l=49.3 $ 50 kohm unit
@@ -61,7 +92,7 @@ xrplus_a5 plus_a5 plus_a6 vss sky130_fd_pr__res_high_po_0p35 l=49.3 $ 50 kohm un
 xrplus_a6 plus_a6 inp vss sky130_fd_pr__res_high_po_0p35 l=49.3 $ 50 kohm unit
 xrplus_b0 inp plus_b1 vss sky130_fd_pr__res_high_po_0p35 l=49.3 $ 50 kohm unit
 xrplus_b1 plus_b1 plus_b2 vss sky130_fd_pr__res_high_po_0p35 l=49.3 $ 50 kohm unit
-xrplus_b2 plus_b2 vtrip0 vss sky130_fd_pr__res_high_po_0p35 l=49.3 $ 50 kohm unit
+xrplus_b2 plus_b2 trip_fb vss sky130_fd_pr__res_high_po_0p35 l=49.3 $ 50 kohm unit
 xrminus_a0 vrep minus_a1 vss sky130_fd_pr__res_high_po_0p35 l=49.3 $ 50 kohm unit
 xrminus_a1 minus_a1 minus_a2 vss sky130_fd_pr__res_high_po_0p35 l=49.3 $ 50 kohm unit
 xrminus_a2 minus_a2 minus_a3 vss sky130_fd_pr__res_high_po_0p35 l=49.3 $ 50 kohm unit
@@ -176,4 +207,6 @@ xg30op c1 fine3_n vg avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as
 cw_vboot vboot vss 20f $ estimated wire
 cw_top tap0 vss 20f $ estimated wire
 cw_mid tap8 vss 20f $ estimated wire
+cw_load vload vss 20f $ estimated wire
+cw_trip trip_fb vss 20f $ estimated wire
 .ends gain_ctrl
