@@ -67,7 +67,7 @@ def gain_table(folder):
         handle.write("coarse," + ",".join(f"fine{fine}" for fine in range(16)) + "\n")
         for coarse, row in enumerate(rows):
             handle.write(f"{coarse}," + ",".join(f"{value:.2f}" for value in row) + "\n")
-    print(f"gain table written to {path}")
+    print(f"gain table written to {path}", file=sys.stderr)
 
     report("coarse_span_db", span)
     report("fine_step_min_db", step)

@@ -14,13 +14,12 @@ Vrep vrep 0 0.55
 Vdiff tia vrep 0
 
 * chain after the TIA
-Xbias avdd 0 ibias enable ibp_tia ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn bias
+Xbias avdd 0 ibias enable ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn bias
 Xdcoc avdd 0 enable tia vrep 0 0 0 code8 sig_ls ref_ls ibn_dcoc dcoc
 Xsdc avdd 0 enable sig_ls ref_ls vcm outp_i outn_i ibp_opp ibp_opn outp_i outn_i sdc
 Xclamp avdd 0 0 outp_i outn_i vcm outp outn out_clamp
 Coutp outp 0 2p
 Coutn outn 0 2p
-Rtia_load ibp_tia 0 100k
 Rgc_load ibp_gc 0 100k
 Rgcn_load avdd ibn_gc 100k
 

@@ -18,6 +18,7 @@ foreach coarse 0 1 2 3
   print v(iin) v(xafe.tia) v(xafe.vrep) v(xafe.vg) v(xafe.sig_ls) v(xafe.ref_ls) v(outp) v(outn)
   print @m.xafe.xtia.xn1.msky130_fd_pr__nfet_01v8[id] @m.xafe.xtia.xn3.msky130_fd_pr__nfet_01v8[id]
   print @m.xafe.xtia.xnr.msky130_fd_pr__nfet_01v8[id]
+  print v(xafe.xgain.vtrip0) - v(xafe.vrep) v(servo) @m.xafe.xtia.xla.msky130_fd_pr__nfet_01v8[id]
   print @m.xafe.xdcoc.xfol_sig.msky130_fd_pr__pfet_01v8_lvt[id] @m.xafe.xdcoc.xfol_ref.msky130_fd_pr__pfet_01v8_lvt[id]
   print v(xafe.sig_ls) - v(xafe.tia) v(avdd) - v(xafe.sig_ls)
   let pair_margin_p = @m.xafe.xsdc.xamp_p.xin_n.msky130_fd_pr__nfet_01v8[vds] - @m.xafe.xsdc.xamp_p.xin_n.msky130_fd_pr__nfet_01v8[vdsat]

@@ -45,19 +45,19 @@ xtn vtrip0 vtrip0 vss vss sky130_fd_pr__nfet_01v8 w=51.2 l=2 nf=4 ad=7.168 as=11
 
 * hold vtrip0 - vrep at n UT ln N
 * The pair is unequal on purpose. At equal currents its offset is n UT ln N, where N is the
-* number of enabled vrep-side units over the two vtrip0-side units (1.5, 3, 6 and 12 at coarse
-* 3 to 0). The string then steps by about N at fine 15 at every corner. Group a stays on, so
+* number of enabled vrep-side units over the four vtrip0-side units (1.25, 2.5, 5 and 10 at
+* coarse 3 to 0). The string then steps by about N at fine 15 at every corner. Group a stays on, so
 * coarse 3 keeps a load and the servo never rails. The pair is lvt because vtrip0 sits near
 * 0.57 V at ss and a standard device would leave the tail no headroom.
 xhs rail_servo en_n avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ header, 1 uA branch
 xsm servo_mirror servo_mirror rail_servo rail_servo sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode on the vrep side
 xso vload servo_mirror rail_servo rail_servo sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output, a rising vrep raises vload
 xst servo_tail ibp vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA tail, a fifth of the ibp diode
-xsn vload vtrip0 servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two units of W 10, 50 nA per square
-xwa servo_mirror vrep servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ group a, three units, always on
-xwb drain_b vrep servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ group b, three units
-xwc drain_c vrep servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ group c, six units
-xwd drain_d vrep servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ group d, twelve units
+xsn vload vtrip0 servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ four units of W 5, 50 nA per square
+xwa servo_mirror vrep servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ group a, five units, always on
+xwb drain_b vrep servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ group b, five units
+xwc drain_c vrep servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ group c, ten units
+xwd drain_d vrep servo_tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ group d, twenty units
 xsb drain_b sel3 servo_mirror avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ open at coarse 3, lvt passes 1 V at ss
 xsc drain_c coarse1 servo_mirror avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ open at coarse 2 and 3
 xsd drain_d sel0_n servo_mirror avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ closed at coarse 0 alone

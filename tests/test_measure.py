@@ -280,3 +280,88 @@ def test_power_down_counts_the_vcm_current(tmp_path, monkeypatch, capsys):
     assert status == 0
     assert figures["ipd_na"] == [pytest.approx(5.0)]
     assert figures["iseq_pd_na"] == [pytest.approx(500.0)]
+
+
+# Gain table
+
+def linear_table(fine_step, coarse_step):
+    return [[70 + fine_step * fine + coarse_step * coarse * fine / 15 for fine in range(16)]
+            for coarse in range(4)]
+
+
+def test_gain_table_span_and_step():
+    span, step = measure.gain_table_steps(linear_table(3.0, 5.0))
+    assert span == pytest.approx(15.0)
+    assert step == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("coarse, fine", [(0, 0), (3, 14), (1, 7)])
+def test_gain_table_finds_the_smallest_step_anywhere(coarse, fine):
+    table = linear_table(3.0, 5.0)
+    for later in range(fine + 1, 16):
+        table[coarse][later] -= 2.0
+    span, step = measure.gain_table_steps(table)
+    assert step == pytest.approx(1.0 + 5.0 * coarse / 15, abs=1e-9)
+    expected_span = 15.0 + (2.0 if coarse == 0 else 0.0) - (2.0 if coarse == 3 else 0.0)
+    assert span == pytest.approx(expected_span)
+
+
+def test_gain_table_step_that_falls_is_negative():
+    table = linear_table(3.0, 0.0)
+    table[2][9] = table[2][8] - 0.5
+    _, step = measure.gain_table_steps(table)
+    assert step == pytest.approx(-0.5)
+
+
+def test_gain_table_span_sign_follows_the_coarse_order():
+    table = linear_table(3.0, -6.0)
+    span, _ = measure.gain_table_steps(table)
+    assert span == pytest.approx(-18.0)
+
+
+def test_gain_table_refuses_a_gap():
+    table = linear_table(3.0, 5.0)
+    table[1][4] = float("nan")
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.gain_table_steps(table)
+    with pytest.raises(measure.MeasureError, match="shape"):
+        measure.gain_table_steps([[70.0] * 16])
+
+
+def write_gain_tables(folder, table):
+    freq = np.logspace(math.log10(500), math.log10(2e3), 13)
+    for coarse, row in enumerate(table):
+        for fine, value in enumerate(row):
+            response = single_pole(freq, 10 ** (value / 20), 1e6)
+            write_complex(folder / f"gain_c{coarse}_f{fine}.dat", freq, {"v(outp,outn)": response})
+
+
+def test_gain_table_bench(tmp_path, monkeypatch, capsys):
+    table = linear_table(2.5, 4.0)
+    write_gain_tables(tmp_path, table)
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "gain_table")
+    assert status == 0
+    assert figures == {"coarse_span_db": [pytest.approx(12.0, abs=0.01)],
+                       "fine_step_min_db": [pytest.approx(2.5, abs=0.01)]}
+    assert "gain_table.csv" in err
+    lines = (tmp_path / "gain_table.csv").read_text().splitlines()
+    assert len(lines) == 5
+    assert lines[4].split(",")[16] == f"{table[3][15]:.2f}"
+
+
+def test_gain_table_bench_missing_code_fails(tmp_path, monkeypatch, capsys):
+    write_gain_tables(tmp_path, linear_table(2.5, 4.0))
+    (tmp_path / "gain_c2_f9.dat").unlink()
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "gain_table")
+    assert status == 1
+    assert figures == {}
+    assert "gain_c2_f9.dat" in err
+
+
+def test_gain_table_bench_garbled_code_fails(tmp_path, monkeypatch, capsys):
+    write_gain_tables(tmp_path, linear_table(2.5, 4.0))
+    (tmp_path / "gain_c0_f15.dat").write_text("frequency v(outp,outn) v(outp,outn)\n1e3 oops 0\n")
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "gain_table")
+    assert status == 1
+    assert figures == {}
+    assert "unparsed" in err
