@@ -18,34 +18,36 @@ turia is a photodiode transimpedance front end for a wrist-worn PPG and pulse-ox
  ibias --> bias --> currents for every block          clk, pd_n --> turia_seq --> en_bias, en_tia, en_sdc, clamp, ready
 ```
 
-The transimpedance is twice the resistance of the string, because the converter doubles tia - vrep. It spans about 69 dBohm at the lowest setting (coarse 0, fine 0) to about 127 dBohm at the highest (coarse 3, fine 15).
+The transimpedance is twice the resistance of the string, because the converter doubles tia - vrep. It spans about 67 dBohm at the lowest setting (coarse 0, fine 0) to about 125 dBohm at the highest (coarse 3, fine 15).
 
 ## Results
 
-The figures below come from the schematic, with junction areas on every device and estimated wire loads. No block is drawn yet. Each figure is the worst value over the corners that its row names, from one whole `signoff run signoff/turia.toml` on this tree (kind models). The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
+The figures below come from the schematic, with junction areas on every device and estimated wire loads. No block is drawn yet. Each figure is the worst value over the corners that its row names, from `signoff sim signoff/turia.toml BENCH` of each bench at those corners on this tree (kind models). The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
 
 | row | figure | limit | worst value | corner |
 |---|---|---|---|---|
-| tz_high | transimpedance, highest setting, 1 kHz | at least 120 dBohm | 127.5 dBohm | ff |
-| tz_low | transimpedance, lowest setting, 1 kHz | at most 80 dBohm | 71.6 dBohm | ff |
-| bw | -3 dB bandwidth, 8 settings | at least 20 kHz | 51.3 kHz | ss |
-| irn_1k | input noise at 1 kHz, highest setting | at most 0.4 pA/rtHz | 0.186 pA/rtHz | ff |
-| irn_20k | input noise at 20 kHz, highest setting | at most 0.4 pA/rtHz | 0.148 pA/rtHz | ff |
-| thd | THD, 10 uA peak-to-peak, lowest setting | at most -36 dBc | -49.5 dBc | ff |
-| ipd | avdd and vcm current in power-down | at most 200 nA | 4.95 nA | ff |
-| power | active power, 4 coarse settings | at most 1.5 mW | 0.650 mW | tt |
+| tz_high | transimpedance, highest setting, 1 kHz | at least 120 dBohm | 124.0 dBohm | ff |
+| tz_low | transimpedance, lowest setting, 1 kHz | at most 80 dBohm | 69.2 dBohm | ff |
+| bw | -3 dB bandwidth, 8 settings | at least 20 kHz | 73.3 kHz | ss |
+| irn_1k | input noise at 1 kHz, highest setting | at most 0.4 pA/rtHz | 0.288 pA/rtHz | ff |
+| irn_20k | input noise at 20 kHz, highest setting | at most 0.4 pA/rtHz | 0.206 pA/rtHz | ff |
+| thd | THD, 10 uA peak-to-peak, lowest setting | at most -36 dBc | -52.1 dBc | ss |
+| ipd | avdd and vcm current in power-down | at most 200 nA | 4.96 nA | ff |
+| power | active power, 4 coarse settings | at most 1.5 mW | 0.676 mW | tt |
 | wake | pd_n release to ready | at most 100 us | 61.3 us | tt, ss, ff |
-| settle | output at ready against its final value | at most 1 % | 0.0001 % | ss |
-| chip_high | whole chip, 100 nA to 50 nA step, highest setting | at least 120 dBohm | 125.7 dBohm | ss |
-| chip_low | whole chip, 5 uA step, lowest setting | at most 80 dBohm | 69.1 dBohm | tt |
-| cm | output common mode error, 4 coarse settings | at most 10 mV | 3.24 mV | ff |
-| cm_mismatch | the same under mismatch, 10 samples | at most 10 mV | 4.09 mV | tt |
-| pm_tia | TIA loop margin, 8 settings | at least 50 deg | 61.7 deg | ss |
-| pm_amp | gate driver and both converter op-amps, 8 settings each | at least 50 deg | 68.0 deg | ff |
-| ipd_clock_stopped | power-down current with the clock stopped first (own row) | at most 200 nA | 23.3 nA | ff |
-| offset_trim | offset after DCOC trim, 10 samples (stretch) | at most 5 mV | 3.30 mV | tt |
-| offset_raw | offset at DCOC code 8, 10 samples (reported) |  | 0.22 to 6.40 mV | tt |
-| dynamic_range | THD input over integrated noise (reported) |  | 104.0 to 106.1 dB | all |
+| settle | output at ready against its final value | at most 1 % | 0.0001 % | tt |
+| chip_high | whole chip, 100 nA to 50 nA step, highest setting | at least 120 dBohm | 125.7 dBohm | tt, ff |
+| chip_low | whole chip, 5 uA step, lowest setting | at most 80 dBohm | 67.3 dBohm | tt |
+| cm | output common mode error, 4 coarse settings | at most 10 mV | 3.21 mV | ff |
+| cm_mismatch | the same under mismatch, 10 samples | at most 10 mV | 3.62 mV | tt |
+| pm_tia | TIA loop margin, 8 settings | at least 50 deg | 59.0 deg | ff |
+| pm_amp | gate driver, coarse servo, vtrip0 buffer and both converter op-amps, 8 settings each | at least 50 deg | 64.5 deg | ss |
+| ipd_clock_stopped | power-down current with the clock stopped first (own row) | at most 200 nA | 22.6 nA | ff |
+| coarse_span | coarse 3 minus coarse 0 at fine 15, 1 kHz (own row) | at least 12 dB | 16.1 dB | ff |
+| fine_step_min | smallest step between adjacent fine codes (own row) | at least 1 dB | 2.29 dB | tt |
+| offset_trim | offset after DCOC trim, 10 samples (stretch) | at most 5 mV | 3.16 mV | tt |
+| offset_raw | offset at DCOC code 8, 10 samples (reported) |  | 0.06 to 7.36 mV | tt |
+| dynamic_range | THD input over integrated noise (reported) |  | 100.7 to 103.4 dB | all |
 | seq_standby | sequencer dvdd current in power-down, clock running (reported) |  | 683 nA | ff |
 | model, seq_bench, seq_reset, seq_setup, seq_hold, seq_route | model agreement and sequencer logic checks | | not built yet | |
 

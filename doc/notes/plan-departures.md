@@ -8,12 +8,12 @@ The first cut keeps the block structure of the turia architecture document and e
 | Cf | about 1 pF | 2 pF | TIA margin at ss, see tia-compensation.md |
 | stage-1 output load | none | diode-connected copy of stage 1 | holds the stage-1 gain near one, so that 1.6 pF of Cc sets the crossover |
 | trip reference vtrip0 | quarter-size copy of stage 1 | one-fifth copy | made of the stage-1 fingers exactly |
-| coarse loads | up to about 50 uA a bank | 0.5, 4, 7 and 10 uA | a load much above the 22 uA of stage 1 starves it at ss |
+| coarse loads | two banks of four loads mirrored from ibias | one sink on stage 1 and its twin on the replica, both driven by a servo that sets vtrip0 - vrep | fixed loads gave a coarse span of 2.6 dB (ff) to 12.8 dB (ss) at fine 15, see the note Coarse gain servo |
 | tia_core current | about 300 uA | about 135 uA | the diode-loaded stage 1 and the 0.5 uA stage 2 need less |
 | converter R1 = R2 | about 100 kohm | 200 kohm | follower gain under the converter load, see dcoc-follower-gain.md |
-| fine step | 1.5 to 3.5 dB | 2.8 to 4.3 dB over the corners, about 3.8 dB at tt | see below |
+| fine step | 1.5 to 3.5 dB | 2.3 to 4.1 dB over the corners and coarse settings | see below |
 
-The fine steps are larger than intended because 16 codes must span about 58 dB. At fine 0 the string is in strong inversion, where a coarse shift of 20 to 30 mV hardly changes R, and the 0.5 to 0.6 V window of iin, tia and vrep leaves no room for a larger shift. No row of the specification binds the fine step, and every step is monotonic at tt, ss and ff.
+The fine steps are larger than intended because 16 codes must span 40 to 55 dB. At fine 0 the string is in strong inversion, where even the 75 to 105 mV shift of coarse 0 changes R by only about 2 dB. No row of the specification binds the fine step, and the project's own row holds the smallest step to at least 1 dB. Every step is monotonic at tt, ss and ff.
 
 Above about 150 nA at the highest setting the TIA output compresses. The output diode load starts to conduct, and the bootstrapped string becomes expansive above about 100 mV of drop. The 100 nA point of the wake-up and settling rows lies within 10% of I R at the three corners, and `make review-iin` prints the whole sweep.
 
