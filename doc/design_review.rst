@@ -19,17 +19,17 @@ First review
      - Highest setting, 100 nA DC input. A weak-inversion string with a fixed gate saturates near UT / R (about 20 nA at 1.2 Mohm), so the TIA clips on the wake-up and settling rows.
      - blocks chip_high, wake, settle
      - Gate bootstrap in gain_ctrl: vboot = vtrip0 + beta (tia - vrep) with beta about 0.6. The term is zero with no input, so the small-signal R and the noise are unchanged.
-     - ``make review-iin`` (DC sweep of the input from 0 to 400 nA at the highest setting, printing tia - iin) and the chip bench. At 100 nA the string drops 128 mV at tt against 137 mV on its small-signal line, 129 mV at ss against 157 mV and 133 mV at ff against 133 mV. chip_high, wake and settle are met at tt, ss and ff (worst 125.7 dBohm, 61.3 us, 0.0001 %).
+     - ``make review-iin`` (DC sweep of the input from 0 to 400 nA at the highest setting, printing tia - iin) and the chip bench. At 100 nA the string drops 100.5 mV at tt against 93.8 mV on its small-signal line, 110.9 mV at ss against 113.3 mV and 96.8 mV at ff against 87.5 mV. chip_high, wake and settle are met at tt, ss and ff (worst 125.7 dBohm, 61.3 us, 0.0001 %).
    * - 2
      - ss, -20 C, 1.7 V. Standard-threshold PMOS puts sig_ls at 1.5 to 1.9 V, pushes the op-amp input pair into triode and leaves the inverters below threshold.
      - blocks every row at ss
      - pfet_01v8_lvt in every signal and bias PMOS, behind standard-threshold headers of L 0.5 um or more.
-     - ``make review-op`` (operating point at ss printing the DC levels and block currents), and every bench at ss. At ss iin, tia and vrep sit at 0.515 to 0.568 V over the coarse codes, sig_ls and ref_ls at 1.21 to 1.26 V, and the op-amp input pairs keep 0.17 V of Vds above Vdsat. Every row is met at ss.
+     - ``make review-op`` (operating point at ss printing the DC levels and block currents), and every bench at ss. At ss iin, tia and vrep sit at 0.490 to 0.557 V over the coarse codes, sig_ls and ref_ls at 1.19 to 1.25 V, and the op-amp input pairs keep 0.17 V of Vds above Vdsat. Every row is met at ss.
    * - 3
      - Lowest setting at ff, 5 uA plus a 5 uA peak sine. The ladder span and the overdrive shrink, and HD2 reaches about -34 dBc.
      - blocks thd at ff
      - The bootstrap cancels the square term of the string, and R at the lowest setting targets 1.5 kohm at tt.
-     - thd bench at tt, ss and ff: -51.2, -50.9 and -49.5 dBc.
+     - thd bench at tt, ss and ff: -54.6, -52.1 and -54.0 dBc.
    * - 4
      - SDC op-amps. The input-pair capacitance puts a feedback pole near 1.3 MHz and leaves about 10 degrees of margin.
      - blocks pm_amp
@@ -39,7 +39,7 @@ First review
      - dcoc with sdc at the highest setting. The converter resistors load 15 uA followers, so the follower gain drops to about 0.77.
      - erodes tz_high
      - lvt followers at 40 uA each.
-     - ``make review-dcoc`` (DC sweep of tia - vrep on dcoc with sdc, printing the slope) and tz at ss. At ss the slope is 0.971 at zero difference and 0.959 at +0.15 V with 38 uA in each follower, and tz_high is 128.8 dBohm.
+     - ``make review-dcoc`` (DC sweep of tia - vrep on dcoc with sdc, printing the slope) and tz at ss. At ss the slope is 0.971 at zero difference and 0.959 at +0.15 V with 38 uA in each follower, and tz_high is 125.9 dBohm.
    * - 6
      - turia_seq in READY, a pd_n pulse of 0.4 us between clock edges. ready falls and returns before the synchroniser sees the pulse, so ready is high on unsettled outputs.
      - breaks the defined READY
@@ -49,12 +49,12 @@ First review
      - pd at ff with ibias from an on-chip style source. Shorting ibias to vss in power-down keeps 10 uA flowing.
      - blocks ipd
      - A series switch opens ibias in power-down and a shunt grounds the mirror gate. The pd bench feeds ibias from a source with compliance to avdd and counts its current.
-     - pd bench at ff: 4.95 nA, counting the ibias source and the vcm current.
+     - pd bench at ff: 4.96 nA, counting the ibias source and the vcm current.
    * - 8
      - tia_core at ss against ff. Self-biased standard-threshold stages spread their current about 50 times over the corners, and the coarse shift and the margin follow it.
      - blocks pm_tia at ss
-     - lvt inverters, and loads mirrored from ibias with the smallest at coarse 3.
-     - stab bench at the three corners, worst TIA margin 61.7 deg at ss. ``make review-op`` gives stage-1 currents of 2.6 to 10.6 uA at ss against 22 uA at tt.
+     - lvt inverters. The coarse loads, first mirrored from ibias with the smallest at coarse 3, are now set by the coarse servo (finding 9).
+     - stab bench at the three corners, worst TIA margin 59.0 deg at ff. ``make review-op`` gives stage-1 NMOS currents of 1.3 to 7.8 uA at ss over the coarse codes, against 2.5 to 15.7 uA at tt.
 
 One suggested fix was not taken: switching binary-weighted widths of the string with the coarse code. Coarse gain is the indirect operating-point biasing of the first stage, and width switching would replace that mechanism. The gate bootstrap solves the same case.
 
@@ -74,14 +74,38 @@ Second review
      - Power-down. The SDC dividers join vcm to sig_ls and ref_ls, and the followers, whose gates sink towards vss, conduct to vss. About 5 uA flow from vcm, which an avdd-only figure misses.
      - breaks the cut of every current path
      - An NMOS standby switch in each follower drain. The pd bench adds the vcm current to ipd_na.
-     - pd bench at ff: 4.95 nA in all, 0.9 nA of it from vcm.
+     - pd bench at ff: 4.96 nA in all, 0.9 nA of it from vcm.
    * - 2
      - The enables clear only on clock edges. With clk stopped after pd_n falls, or during a supply ramp with pd_n low, the analog blocks stay powered.
      - breaks the power-down row in use
      - The enable flops are also cleared asynchronously from pd_n low, through a short chain of delay cells so that clamp rises first.
-     - pd_stopped bench, kept as the row ipd_clock_stopped of the project's own: the chip wakes until every enable is set, the clock stops, then pd_n falls. 23.3 nA at ff.
+     - pd_stopped bench, kept as the row ipd_clock_stopped of the project's own: the chip wakes until every enable is set, the clock stops, then pd_n falls. 22.6 nA at ff.
    * - 3
      - Phase margin of the op-amp loops was to be shown at one setting only.
      - leaves a binding row unchecked
      - pm_amp_deg is printed for the gate-driver loop and both op-amp loops at every coarse setting with fine 0 and 15.
-     - stab bench: 24 values of pm_amp_deg at each corner (gate driver and both op-amps). Worst 68.0 deg at ff.
+     - stab bench: 40 values of pm_amp_deg at each corner (gate driver, coarse servo, vtrip0 buffer and both op-amps). Worst 64.5 deg at ss, on the servo at coarse 0.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 9
+     - Coarse span at fine 15 of 4.8 dB at tt, 12.8 dB at ss and 2.6 dB at ff, and under 2 dB at fine 0. The coarse loads were fixed ibias mirrors while the self-biased stage-1 current follows process and temperature.
+     - the coarse gain is nearly inert at ff
+     - A servo in gain_ctrl holds vtrip0 - vrep at n UT ln N of an unequal weak-inversion pair, with N picked by the coarse code (1.25, 2.5, 5 and 10), and drives one sink on stage 1 and its twin on the replica. vtrip0 is buffered from the summing chain.
+     - gain_table bench (own rows coarse_span and fine_step_min): coarse span 16.1 dB at tt, 16.2 dB at ss and 16.1 dB at ff, smallest fine step 2.29 dB (tt). Fine 0 keeps about 2 dB, because the string is in strong inversion there. stab bench: servo margin at least 64.5 deg (ss, coarse 0), buffer at least 100 deg.
+   * - 10
+     - Loads as a fixed ratio of the stage-1 current. At tt the lvt PMOS is a stiff source and at ss it is in weak inversion, so no one ratio gives the span at every corner without driving iin below 0 V.
+     - the obvious fix for 9 fails
+     - Not taken. The servo of finding 9 sets the shift, not the current.
+     - No ratio design was built, so no run covers it.
+

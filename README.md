@@ -22,7 +22,7 @@ The transimpedance is twice the resistance of the string, because the converter 
 
 ## Results
 
-The figures below come from the schematic, with junction areas on every device and estimated wire loads. No block is drawn yet. Each figure is the worst value over the corners that its row names, from `signoff sim signoff/turia.toml BENCH` of each bench at those corners on this tree (kind models). The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
+The figures below come from the schematic, with junction areas on every device and estimated wire loads. No block is drawn yet. Each figure is the worst value over the corners that its row names, from one whole `signoff run signoff/turia.toml` on this tree (kind models). The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
 
 | row | figure | limit | worst value | corner |
 |---|---|---|---|---|

@@ -78,6 +78,8 @@ The shift is larger than n UT ln N by about 4 mV at ss, 7 mV at tt and 10 mV at 
 
 Heavy loads starve the stage-1 NMOS (2.5 uA left at coarse 0 and tt against 15.7 uA at coarse 3, with 26 uA in each sink), so stage 1 and the replica no longer sit at exactly the same level. At coarse 0, iin - vrep is -4.4 mV at tt, 1.8 mV at ss and -9.3 mV at ff, an offset that the DCOC trim must take up.
 
-The lower R at the highest setting and the load noise of xla and xlb raise the input noise. irn_1k is 0.255 (tt), 0.205 (ss) and 0.288 pA/rtHz (ff), against 0.186 pA/rtHz at ff before.
+The lower R at the highest setting also makes the bootstrapped string a little more expansive. For 100 nA it drops 100.5 mV at tt, 110.9 mV at ss and 96.8 mV at ff (review_iin), against 93.8, 113.3 and 87.5 mV on its small-signal line, so the 100 nA point of the wake-up and settling rows now lies up to 11% (ff) off I R. Both rows and chip_high are still met at every corner.
 
-The figures in this note come from the schematic. The shifts, levels and currents come from `signoff sim signoff/turia.toml review_op --corner C`, and the rest from the gain_table, tz, noise and stab benches, except where a testbench outside CI is named.
+The lower R and the load noise of xla and xlb raise the input noise. irn_1k is 0.255 (tt), 0.205 (ss) and 0.288 pA/rtHz (ff), against 0.186 pA/rtHz at ff before.
+
+The figures in this note come from the schematic. The shifts, levels and currents come from `signoff sim signoff/turia.toml review_op --corner C`, and the rest from the gain_table, tz, noise, stab and review_iin benches, except where a testbench outside CI is named.

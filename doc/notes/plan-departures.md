@@ -15,7 +15,7 @@ The first cut keeps the block structure of the turia architecture document and e
 
 The fine steps are larger than intended because 16 codes must span 40 to 55 dB. At fine 0 the string is in strong inversion, where even the 75 to 105 mV shift of coarse 0 changes R by only about 2 dB. No row of the specification binds the fine step, and the project's own row holds the smallest step to at least 1 dB. Every step is monotonic at tt, ss and ff.
 
-Above about 150 nA at the highest setting the TIA output compresses. The output diode load starts to conduct, and the bootstrapped string becomes expansive above about 100 mV of drop. The 100 nA point of the wake-up and settling rows lies within 10% of I R at the three corners, and `make review-iin` prints the whole sweep.
+Above about 150 nA at the highest setting the TIA output compresses. The output diode load starts to conduct, and the bootstrapped string becomes expansive above about 100 mV of drop. The 100 nA point of the wake-up and settling rows lies within 11% of I R at the three corners, and `make review-iin` prints the whole sweep.
 
 The ladder current is a fixed mirror of the bias current and does not follow 1 / R_poly yet. R at the lowest setting spreads from about 1.2 to 2.3 kohm over the corners and crossings run so far, inside the 5 kohm that the tz_low row allows.
 
