@@ -3,7 +3,7 @@
 .include bench/afe_frame.spice
 .include spice/sdc.spice
 .include spice/afe.spice
-Xafe avdd 0 iin iin drive drive ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
+Xafe avdd 0 iin iin drive drive servo servo trip trip ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
 + en_bias en_tia en_sdc clamp outp_i outn_i outp_i outn_i outp outn afe
 
 .control
@@ -18,6 +18,7 @@ foreach coarse 0 1 2 3
   print v(iin) v(xafe.tia) v(xafe.vrep) v(xafe.vg) v(xafe.sig_ls) v(xafe.ref_ls) v(outp) v(outn)
   print @m.xafe.xtia.xn1.msky130_fd_pr__nfet_01v8[id] @m.xafe.xtia.xn3.msky130_fd_pr__nfet_01v8[id]
   print @m.xafe.xtia.xnr.msky130_fd_pr__nfet_01v8[id]
+  print v(xafe.xgain.vtrip0) - v(xafe.vrep) v(servo) @m.xafe.xtia.xla.msky130_fd_pr__nfet_01v8[id]
   print @m.xafe.xdcoc.xfol_sig.msky130_fd_pr__pfet_01v8_lvt[id] @m.xafe.xdcoc.xfol_ref.msky130_fd_pr__pfet_01v8_lvt[id]
   print v(xafe.sig_ls) - v(xafe.tia) v(avdd) - v(xafe.sig_ls)
   let pair_margin_p = @m.xafe.xsdc.xamp_p.xin_n.msky130_fd_pr__nfet_01v8[vds] - @m.xafe.xsdc.xamp_p.xin_n.msky130_fd_pr__nfet_01v8[vdsat]
