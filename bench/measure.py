@@ -141,11 +141,12 @@ def phase_margin_deg(freq, gain):
 # Gain table
 
 def gain_table_steps(table):
-    """Coarse span at fine 15 and the smallest fine step of a gain table.
+    """Coarse span at fine 15, the smallest fine step and the smallest coarse step at fine 15.
 
     table[coarse][fine] is the transimpedance in dB, with coarse 3 and fine 15
     the highest setting. A fine step is tz(fine + 1) - tz(fine) at one coarse
-    setting, so a step that goes the wrong way is negative.
+    setting and a coarse step is tz(coarse + 1) - tz(coarse) at the highest fine
+    code, so a step that goes the wrong way is negative.
     """
     rows = np.asarray(table, dtype=float)
     if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] < 2:
@@ -153,8 +154,9 @@ def gain_table_steps(table):
     if not np.all(np.isfinite(rows)):
         raise MeasureError("gain table holds a value that is not finite")
     span = rows[-1, -1] - rows[0, -1]
-    step = float(np.min(np.diff(rows, axis=1)))
-    return float(span), step
+    fine_step = float(np.min(np.diff(rows, axis=1)))
+    coarse_step = float(np.min(np.diff(rows[:, -1])))
+    return float(span), fine_step, coarse_step
 
 
 # Time domain

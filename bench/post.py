@@ -59,7 +59,7 @@ def gain_table(folder):
             table, path = load(folder, f"gain_c{coarse}_f{fine}.dat")
             row.append(transimpedance_db(column(table, "frequency", path), differential(table, path)))
         rows.append(row)
-    span, step = gain_table_steps(rows)
+    span, fine_step, coarse_step = gain_table_steps(rows)
 
     # keep the whole table beside the run for the notes
     path = os.path.join(folder, "gain_table.csv")
@@ -70,7 +70,8 @@ def gain_table(folder):
     print(f"gain table written to {path}", file=sys.stderr)
 
     report("coarse_span_db", span)
-    report("fine_step_min_db", step)
+    report("fine_step_min_db", fine_step)
+    report("coarse_step_min_db", coarse_step)
 
 
 def noise(folder):
@@ -205,8 +206,8 @@ def power(folder):
         report("power_mw", (analog + logic + max(reference, 0)) * 1e3)
 
 
-BENCHES = {"tz": tz, "bw": bw, "gain_table": gain_table, "noise": noise, "thd": thd, "stab": stab, "cm": cm, "trim": trim,
-           "chip": chip, "chip_low": chip_low, "pd": pd, "pd_stopped": pd_stopped,
+BENCHES = {"tz": tz, "bw": bw, "gain_table": gain_table, "noise": noise, "thd": thd, "stab": stab,
+           "cm": cm, "trim": trim, "chip": chip, "chip_low": chip_low, "pd": pd, "pd_stopped": pd_stopped,
            "power": power}
 
 

@@ -89,6 +89,8 @@ Second review
 Review of the first circuit
 ---------------------------
 
+The first circuit was swept over all 64 gain codes at tt, ss and ff, and two proposed fixes for its coarse gain were worked through by hand (cases 9 to 11). Cases 12 to 15 were met afterwards, in the runs at the crossing corners and while the TIA core was drawn and extracted. Unless a case says otherwise, its figures come from the chain benches with the extracted core and every other block as a schematic.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 10 28 28
@@ -109,3 +111,28 @@ Review of the first circuit
      - Not taken. The servo of finding 9 sets the shift, not the current.
      - No ratio design was built, so no run covers it.
 
+   * - 11
+     - Sequencer standby with the clock running: 683 nA from dvdd at ff against about 5 nA with the clock stopped. A clock gate enabled from the synchroniser deadlocks wake-up, and a latch-based gate cell still toggles its clock inverters.
+     - erodes power-down, and a wrong gate breaks wake-up
+     - Open. The clock gate is not built yet, so the sequencer still runs its clock in power-down.
+     - pd bench at ff, seq_standby (reported): 683 nA.
+   * - 12
+     - Crossings, slow process at 85 C and at 27 C with resistors and capacitors low. The sequencer draws 3.75 uA (ss_hot) and 3.0 uA (ss_rc_low) from dvdd in power-down, almost all of it between clock edges. The kit's pfet_01v8_hvt of W 0.42 um and L 0.5 um in each delay cell of the clear chain conducts about 0.59 uA at ss and 85 C with its gate at dvdd, where ngspice with model checks on rejects that bin (Pclm and Dsub negative).
+     - a model fault, no row affected; it would block a standby row that counts dvdd at a slow corner
+     - None in the design. The case is recorded with its runs in doc/crossings.md.
+     - ``make crossings``, pd bench: seq_standby 3750 nA at ss_hot and 2997 nA at ss_rc_low against 235 to 407 nA at the fast crossings. Every row is met at the five crossings.
+   * - 13
+     - Drawn core, heavy coarse loads. The TIA loop holds the stage-1 drain at the trip point of stage 2 while the replica's drain follows its gate down, so the two NMOS devices see different drain voltages and iin - vrep grows with the load.
+     - erodes the offset, which the DCOC trim must take up
+     - Stage 1, its diode load and the replica are drawn as common-centroid fingers with dummies, and the two sinks as interleaved fingers, so only this systematic part remains. Own row trip_offset on the core alone, at the servo's load of each coarse setting.
+     - ``signoff run signoff/tia_core.toml``, row trip_offset on the extracted core: at most 3.02 mV (tt), 0.62 mV (ss) and 5.44 mV (ff, coarse 0), limit 10 mV.
+   * - 14
+     - Drawn core at ss and ff. The kit's corner models shift a multi-finger instance (nf = 20) differently from the same fingers drawn as separate devices, so the schematic and the extracted core disagree by up to 3.3 mV of trip difference although the extraction adds only capacitance.
+     - the schematic is not a safe stand-in for the drawn core at the corners
+     - None in the design. The chain benches simulate the extracted core, and the schematic figures of the core are given beside the extracted ones.
+     - ``signoff sim signoff/tia_core.toml tia_offset --corner ss --schematic`` against the extracted run: 3.42 against 0.08 mV at coarse 0, ss. A 12.8 um by 2 um NMOS carries 6.42 uA as one nf = 20 instance and 6.37 uA as 20 fingers at ss and -20 C.
+   * - 15
+     - Drawn core parasitics. Magic reports the metal4 over metal3 overlap of each MIM as wiring beside the device (88 fF across Cc and 91 fF across Cf, about 5% of each), and the isolated p-well of the string puts 48 fF from fb to avdd, so supply noise couples into the input.
+     - erodes the loop margin and the bandwidth slightly; a supply rejection term at the input
+     - Kept. The extracted netlist is what the chain benches simulate, so the extra Cc and Cf are counted in every row. The ring of the deep n-well is tied to avdd as the plan asks.
+     - stab and bw benches on the extracted core at tt and ff: pm_tia at least 59.3 deg (ff) and bw at least 91.1 kHz (tt). The supply coupling is not simulated by any bench.

@@ -290,9 +290,27 @@ def linear_table(fine_step, coarse_step):
 
 
 def test_gain_table_span_and_step():
-    span, step = measure.gain_table_steps(linear_table(3.0, 5.0))
+    span, step, coarse_step = measure.gain_table_steps(linear_table(3.0, 5.0))
     assert span == pytest.approx(15.0)
     assert step == pytest.approx(3.0)
+    assert coarse_step == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("coarse", [0, 1, 2])
+def test_gain_table_finds_the_smallest_coarse_step(coarse):
+    table = linear_table(3.0, 5.0)
+    for later in range(coarse + 1, 4):
+        table[later][15] -= 4.0
+    span, _, coarse_step = measure.gain_table_steps(table)
+    assert coarse_step == pytest.approx(1.0)
+    assert span == pytest.approx(11.0)
+
+
+def test_gain_table_coarse_step_that_falls_is_negative():
+    table = linear_table(3.0, 5.0)
+    table[2][15], table[3][15] = table[3][15], table[2][15]
+    _, _, coarse_step = measure.gain_table_steps(table)
+    assert coarse_step == pytest.approx(-5.0)
 
 
 @pytest.mark.parametrize("coarse, fine", [(0, 0), (3, 14), (1, 7)])
@@ -300,7 +318,7 @@ def test_gain_table_finds_the_smallest_step_anywhere(coarse, fine):
     table = linear_table(3.0, 5.0)
     for later in range(fine + 1, 16):
         table[coarse][later] -= 2.0
-    span, step = measure.gain_table_steps(table)
+    span, step, _ = measure.gain_table_steps(table)
     assert step == pytest.approx(1.0 + 5.0 * coarse / 15, abs=1e-9)
     expected_span = 15.0 + (2.0 if coarse == 0 else 0.0) - (2.0 if coarse == 3 else 0.0)
     assert span == pytest.approx(expected_span)
@@ -309,14 +327,15 @@ def test_gain_table_finds_the_smallest_step_anywhere(coarse, fine):
 def test_gain_table_step_that_falls_is_negative():
     table = linear_table(3.0, 0.0)
     table[2][9] = table[2][8] - 0.5
-    _, step = measure.gain_table_steps(table)
+    _, step, _ = measure.gain_table_steps(table)
     assert step == pytest.approx(-0.5)
 
 
 def test_gain_table_span_sign_follows_the_coarse_order():
     table = linear_table(3.0, -6.0)
-    span, _ = measure.gain_table_steps(table)
+    span, _, coarse_step = measure.gain_table_steps(table)
     assert span == pytest.approx(-18.0)
+    assert coarse_step == pytest.approx(-6.0)
 
 
 def test_gain_table_refuses_a_gap():
@@ -342,7 +361,8 @@ def test_gain_table_bench(tmp_path, monkeypatch, capsys):
     status, figures, err = run_post(monkeypatch, capsys, tmp_path, "gain_table")
     assert status == 0
     assert figures == {"coarse_span_db": [pytest.approx(12.0, abs=0.01)],
-                       "fine_step_min_db": [pytest.approx(2.5, abs=0.01)]}
+                       "fine_step_min_db": [pytest.approx(2.5, abs=0.01)],
+                       "coarse_step_min_db": [pytest.approx(4.0, abs=0.01)]}
     assert "gain_table.csv" in err
     lines = (tmp_path / "gain_table.csv").read_text().splitlines()
     assert len(lines) == 5

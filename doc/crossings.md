@@ -24,26 +24,31 @@ The target builds the sequencer netlist and then runs `signoff sim bench/crossin
 
 ## Results
 
-The table below is build/crossings/table.md from one `make crossings` on branch crossings, with the circuit of commit c339f6d. Every block was simulated from its schematic, with junction areas and estimated wire loads. No block is drawn yet. The whole run took 6 minutes. When the design changes, run the target again and replace this table, the line above it and the findings below.
+The table below gives the worst value of each row at each crossing from one `make crossings` on commit 5fab5f8, which holds the coarse servo and the drawn core, with the run's tables in build/crossings/CORNER/spec/table.md. The TIA core was simulated as extracted from its layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The row coarse_step_min was added to the gain_table post-processing while the run was under way, after its ss_hot part, so its ss_hot value comes from one more `signoff sim bench/crossings.toml gain_table --corner ss_hot` on the same circuit. The whole run took 25 minutes with two simulations at a time. Every row was met at every crossing and no bench stopped.
 
-| row | figure | limit | unit | ss_hot | ff_cold_low | ff_hot_low | ff_rc_high | ss_rc_low |
-|---|---|---|---|---|---|---|---|---|
-| tz_high | tz.tz_high_db | at least 120 | dBohm | 129.9 met | 126.3 met | 128.0 met | 127.3 met | 128.4 met |
-| tz_low | tz.tz_low_db | at most 80 | dBohm | 71.37 met | 67.76 met | 72.1 met | 66.6 met | 72.42 met |
-| bw | bw.bw_khz | at least 20 | kHz | 43.9 met | 85.52 met | 69.5 met | 58.46 met | 66.09 met |
-| irn_1k | noise.irn_1k_pa | at most 0.4 | pA/rtHz | 0.1534 met | 0.1766 met | 0.1785 met | 0.1781 met | 0.157 met |
-| irn_20k | noise.irn_20k_pa | at most 0.4 | pA/rtHz | 0.1324 met | 0.1325 met | 0.1433 met | 0.1424 met | 0.1253 met |
-| thd | thd.thd_dbc | at most -36 | dBc | -48.64 met | -49.71 met | -47.52 met | -53.58 met | -46.38 met |
-| ipd | pd.ipd_na | at most 200 | nA | 1.231 met | 0.1984 met | 4.791 met | 0.3821 met | 0.2219 met |
-| cm | cm.cm_err_mv | at most 10 | mV | 2.848 met | 2.529 met | 3.285 met | 2.694 met | 2.531 met |
-| pm_tia | stab.pm_tia_deg | at least 50 | deg | 70.1 met | 66.77 met | 70.86 met | 75.43 met | 66.95 met |
-| pm_amp | stab.pm_amp_deg | at least 50 | deg | 76.61 met | 68.75 met | 67.72 met | 78.57 met | 67.55 met |
-| dynamic_range (stretch) | noise.dr_db | reported | dB | 105.3 | 104.7 | 104.3 | 104.3 | 105.4 |
-| seq_standby (stretch) | pd.iseq_pd_na | reported | nA | 3750.0 | 235.2 | 406.9 | 379.5 | 2997.0 |
+| row | limit | unit | ss_hot | ff_cold_low | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|---|
+| tz_high | at least 120 | dBohm | 127.0 | 123.3 | 124.9 | 124.0 | 125.3 |
+| tz_low | at most 80 | dBohm | 69.70 | 66.10 | 69.82 | 65.18 | 70.17 |
+| bw | at least 20 | kHz | 61.32 | 120.9 | 98.47 | 84.87 | 95.38 |
+| irn_1k | at most 0.4 | pA/rtHz | 0.2177 | 0.2620 | 0.2584 | 0.2695 | 0.2344 |
+| irn_20k | at most 0.4 | pA/rtHz | 0.1754 | 0.1789 | 0.1919 | 0.1955 | 0.1710 |
+| thd | at most -36 | dBc | -51.81 | -53.08 | -51.76 | -56.71 | -50.10 |
+| ipd | at most 200 | nA | 1.260 | 0.2107 | 4.821 | 0.3992 | 0.2334 |
+| cm | at most 10 | mV | 2.823 | 2.513 | 3.262 | 2.679 | 2.510 |
+| pm_tia | at least 50 | deg | 62.94 | 58.29 | 59.03 | 62.46 | 59.20 |
+| pm_amp | at least 50 | deg | 68.18 | 65.54 | 67.74 | 71.85 | 64.01 |
+| coarse_span | at least 12 | dB | 15.65 | 16.36 | 15.61 | 16.07 | 16.18 |
+| fine_step_min | at least 1 | dB | 2.555 | 2.293 | 2.471 | 2.067 | 2.449 |
+| coarse_step_min | at least 0 | dB | 5.010 | 5.090 | 4.982 | 5.077 | 5.136 |
+| dynamic_range (reported) | | dB | 102.6 | 101.7 | 101.5 | 101.2 | 102.4 |
+| seq_standby (reported) | | nA | 3750 | 235.2 | 406.9 | 379.5 | 2997 |
 
-Benches: tz, bw, noise, thd, stab, cm, pd. This configuration has no gain_table bench. Mismatch rows left out: cm_mismatch.
+The ipd row is stated at ff, 1.9 V and 85 C, and it is printed here at each crossing against the same limit. The mismatch row cm_mismatch is left out.
 
-Every row was met at every crossing and no bench stopped. The ipd row is stated at ff, 1.9 V and 85 C, and it is printed here at each crossing against the same limit.
+The closest approaches are the TIA margin at the fast crossings at 1.7 V (58.3 degrees at ff_cold_low), the highest-setting transimpedance at ff_cold_low (123.3 dBohm) and the input noise with resistors and capacitors high at the fast process (0.270 pA/rtHz at 1 kHz). The slow crossings give the lowest bandwidth (61.3 kHz at ss_hot) and the highest tz_low (70.2 dBohm at ss_rc_low).
+
+The same run on the first coarse-gain circuit, with every block a schematic, also met every row at the five crossings. That circuit was replaced by the coarse servo and its figures are not kept here.
 
 ## Findings
 
@@ -54,7 +59,3 @@ The reported sequencer standby current (pd.iseq_pd_na, dvdd with the clock runni
 An operating point of the ss_hot pd deck, with pd_n low, draws the same 3.54 uA from dvdd. Each of the six dlygate4sd3_1 cells in the clear chain carries 589 nA through its pfet_01v8_hvt of W 0.42 um and L 0.5 um (X1), although the gate of that device sits at dvdd and it should be off. The nfet beside it (X5) is on and sinks the current. The same device carries 87 nA at ss and -20 C, and 2.5e-17 A at tt.
 
 An off device should leak less at ss than at tt, so this current comes from the model and not from the sequencer. With its model checks enabled, ngspice rejects this pfet_01v8_hvt bin at ss and 85 C ("Pclm = -0.187 is not positive", "Dsub = -0.140 is negative"). The .spiceinit of signoff's runs sets `ng_nomodcheck`, so the simulation goes on with the model outside its valid range. At the CI ss corner the same error adds about 520 nA to the figure. The row is reported at ff alone and the ipd row counts avdd and vcm, so no row of the specification is affected. A whole-chip standby row that included dvdd at a slow corner would be.
-
-### Closest approaches
-
-No figure came near its limit. The lowest bandwidth (43.9 kHz) and the highest tz_low (72.42 dBohm) and THD (-46.38 dBc) were all seen at the slow crossings. The lowest loop margins were 66.77 degrees (pm_tia, ff_cold_low) and 67.55 degrees (pm_amp, ss_rc_low).
