@@ -130,6 +130,13 @@ proc ring_tie {x y_ring y} {
     via1 $x $y
 }
 
+# draw an n-well ring and tie both of its sides to the track at y
+proc tied_nwell {x1 y1 x2 y2 y} {
+    nwell_ring $x1 $y1 $x2 $y2
+    ring_tie $x1 $y1 $y
+    ring_tie $x2 $y1 $y
+}
+
 # take a MIM top plate down to a metal2 line: metal4, via3, metal3, via2
 proc top_plate {x y_line cap_y1} {
     rect m4 [expr {$x - 0.5}] [expr {$y_line + 0.8}] [expr {$x + 0.5}] [expr {$cap_y1 + 1.0}]
@@ -321,9 +328,7 @@ proc build {} {
     }
     set h1_x1 -14.0
     set h1_x2 [expr {[right xhdl1] + 0.7}]
-    nwell_ring $h1_x1 $p_ring_bottom $h1_x2 [expr {[ypad xhd1] + 0.85}]
-    ring_tie $h1_x1 $p_ring_bottom $y_avdd
-    ring_tie $h1_x2 $p_ring_bottom $y_avdd
+    tied_nwell $h1_x1 $p_ring_bottom $h1_x2 [expr {[ypad xhd1] + 0.85}] $y_avdd
     sd xinv_p 0 $y_p_vrep
     sd xinv_p 1 $y_avdd
     gate xinv_p 0 0 $y_p_gate
@@ -346,9 +351,7 @@ proc build {} {
         set x [expr {[right $name] + 0.6}]
         mos ${name}_dummy_2 sky130_fd_pr__pfet_01v8_lvt [expr {$x + [width 2 1] / 2}] $p_bottom 0.5 2 1
         set well_x2 [expr {[right ${name}_dummy_2] + 0.7}]
-        nwell_ring $well_x1 $p_ring_bottom $well_x2 [expr {[ypad $name] + 0.85}]
-        ring_tie $well_x1 $p_ring_bottom $y_rail
-        ring_tie $well_x2 $p_ring_bottom $y_rail
+        tied_nwell $well_x1 $p_ring_bottom $well_x2 [expr {[ypad $name] + 0.85}] $y_rail
         dummy ${name}_dummy_1 $well_x1
         dummy ${name}_dummy_2 $well_x2
         sd $name {1 3 5} $y_rail
@@ -378,9 +381,7 @@ proc build {} {
     set x [expr {[right xhd3] + 0.8}]
     mos xhd2 sky130_fd_pr__pfet_01v8 [expr {$x + [width 0.5 1] / 2}] $p_bottom 0.42 0.5 1
     set h2_x2 [expr {[right xhd2] + 0.7}]
-    nwell_ring $h2_x1 $p_ring_bottom $h2_x2 [expr {[ypad xhd3] + 0.85}]
-    ring_tie $h2_x1 $p_ring_bottom $y_avdd
-    ring_tie $h2_x2 $p_ring_bottom $y_avdd
+    tied_nwell $h2_x1 $p_ring_bottom $h2_x2 [expr {[ypad xhd3] + 0.85}] $y_avdd
     sd xhdl3 1 $y_avdd
     sd xhdl3 0 $y_rail_c
     sd xhd3 1 $y_avdd
@@ -396,9 +397,7 @@ proc build {} {
     set s2_x1 [expr {$h2_x2 + 2.2}]
     mos xp2 sky130_fd_pr__pfet_01v8_lvt [expr {$s2_x1 + 0.7 + [width 2 8] / 2}] $p_bottom 0.5 2 8
     set s2_x2 [expr {[right xp2] + 0.7}]
-    nwell_ring $s2_x1 $p_ring_bottom $s2_x2 [expr {[ypad xp2] + 0.85}]
-    ring_tie $s2_x1 $p_ring_bottom $y_rail_a
-    ring_tie $s2_x2 $p_ring_bottom $y_rail_a
+    tied_nwell $s2_x1 $p_ring_bottom $s2_x2 [expr {[ypad xp2] + 0.85}] $y_rail_a
     sd xp2 0 $y_rail_a
     sd xp2 8 $y_p_n1
     gate xp2 0 7 $y_p_gate 3
@@ -408,9 +407,7 @@ proc build {} {
     set s3_x1 [expr {$s2_x2 + 2.2}]
     mos xp3 sky130_fd_pr__pfet_01v8_lvt [expr {$s3_x1 + 0.7 + [width 2 1] / 2}] $p_bottom 6 2 1
     set s3_x2 [expr {[right xp3] + 0.7}]
-    nwell_ring $s3_x1 $p_ring_bottom $s3_x2 [expr {[ypad xp3] + 0.85}]
-    ring_tie $s3_x1 $p_ring_bottom $y_rail_b
-    ring_tie $s3_x2 $p_ring_bottom $y_rail_b
+    tied_nwell $s3_x1 $p_ring_bottom $s3_x2 [expr {[ypad xp3] + 0.85}] $y_rail_b
     sd xp3 0 $y_p_vrep
     sd xp3 1 $y_rail_b
     gate xp3 0 0 $y_p_n2
@@ -419,9 +416,7 @@ proc build {} {
     set s4_x1 [expr {$s3_x2 + 2.2}]
     mos xpl3 sky130_fd_pr__pfet_01v8_lvt [expr {$s4_x1 + 0.7 + [width 2 1] / 2}] $p_bottom 1.5 2 1
     set s4_x2 [expr {[right xpl3] + 0.7}]
-    nwell_ring $s4_x1 $p_ring_bottom $s4_x2 [expr {[ypad xpl3] + 0.85}]
-    ring_tie $s4_x1 $p_ring_bottom $y_rail_c
-    ring_tie $s4_x2 $p_ring_bottom $y_rail_c
+    tied_nwell $s4_x1 $p_ring_bottom $s4_x2 [expr {[ypad xpl3] + 0.85}] $y_rail_c
     sd xpl3 0 $y_p_vrep
     sd xpl3 1 $y_rail_c
     gate xpl3 0 0
