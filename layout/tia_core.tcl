@@ -180,8 +180,9 @@ proc build {} {
     set y_tia 19.6
 
     # set the tracks of the upper row
-    set y_p_vrep 20.8
-    set y_p_n1 21.6
+    # The two drain tracks carry a different net in each stretch (vrep, n1, en_n, n2, tia).
+    set y_p_drain_a 20.8
+    set y_p_drain_b 21.6
     set y_rail_c 22.4
     set y_rail_b 23.2
     set y_rail_a 24.0
@@ -329,7 +330,7 @@ proc build {} {
     set h1_x1 -14.0
     set h1_x2 [expr {[right xhdl1] + 0.7}]
     tied_nwell $h1_x1 $p_ring_bottom $h1_x2 [expr {[ypad xhd1] + 0.85}] $y_avdd
-    sd xinv_p 0 $y_p_vrep
+    sd xinv_p 0 $y_p_drain_a
     sd xinv_p 1 $y_avdd
     gate xinv_p 0 0 $y_p_gate
     foreach {name y_rail} [list xhd1 $y_rail_c xhdr $y_rail_b xhdl1 $y_rail_a] {
@@ -359,18 +360,18 @@ proc build {} {
         dict set wells $name [list $well_x1 $well_x2]
         set well_x1 [expr {$well_x2 + 2.2}]
     }
-    sd xpl1 {0 2 4} $y_p_n1
+    sd xpl1 {0 2 4} $y_p_drain_b
     gate xpl1 0 4
     diode xpl1
-    sd xpr {0 2 4} $y_p_vrep
+    sd xpr {0 2 4} $y_p_drain_a
     gate xpr 0 4
     diode xpr
-    sd xp1 {0 2 4} $y_p_n1
+    sd xp1 {0 2 4} $y_p_drain_b
     gate xp1 0 4 $y_p_gate 2
     set m_x1 [lindex [dict get $wells xpl1] 0]
     set m_x2 [lindex [dict get $wells xp1] 1]
-    track $y_p_n1 [expr {[cx xpl1 0] - 0.3}] [expr {[cx xp1 4] + 0.3}]
-    track $y_p_vrep [expr {[cx xpr 0] - 0.3}] [expr {[cx xpr 4] + 0.3}]
+    track $y_p_drain_b [expr {[cx xpl1 0] - 0.3}] [expr {[cx xp1 4] + 0.3}]
+    track $y_p_drain_a [expr {[cx xpr 0] - 0.3}] [expr {[cx xpr 4] + 0.3}]
 
     # place the headers of stages 2 and 3 and of the output diode
     set h2_x1 [expr {$m_x2 + 2.2}]
@@ -399,7 +400,7 @@ proc build {} {
     set s2_x2 [expr {[right xp2] + 0.7}]
     tied_nwell $s2_x1 $p_ring_bottom $s2_x2 [expr {[ypad xp2] + 0.85}] $y_rail_a
     sd xp2 0 $y_rail_a
-    sd xp2 8 $y_p_n1
+    sd xp2 8 $y_p_drain_b
     gate xp2 0 7 $y_p_gate 3
     track $y_rail_a [expr {[cx xhd2 0] - 0.3}] [expr {$s2_x2 + 0.3}]
 
@@ -408,7 +409,7 @@ proc build {} {
     mos xp3 sky130_fd_pr__pfet_01v8_lvt [expr {$s3_x1 + 0.7 + [width 2 1] / 2}] $p_bottom 6 2 1
     set s3_x2 [expr {[right xp3] + 0.7}]
     tied_nwell $s3_x1 $p_ring_bottom $s3_x2 [expr {[ypad xp3] + 0.85}] $y_rail_b
-    sd xp3 0 $y_p_vrep
+    sd xp3 0 $y_p_drain_a
     sd xp3 1 $y_rail_b
     gate xp3 0 0 $y_p_n2
     track $y_rail_b [expr {[cx xhd3 0] - 0.3}] [expr {$s3_x2 + 0.3}]
@@ -417,7 +418,7 @@ proc build {} {
     mos xpl3 sky130_fd_pr__pfet_01v8_lvt [expr {$s4_x1 + 0.7 + [width 2 1] / 2}] $p_bottom 1.5 2 1
     set s4_x2 [expr {[right xpl3] + 0.7}]
     tied_nwell $s4_x1 $p_ring_bottom $s4_x2 [expr {[ypad xpl3] + 0.85}] $y_rail_c
-    sd xpl3 0 $y_p_vrep
+    sd xpl3 0 $y_p_drain_a
     sd xpl3 1 $y_rail_c
     gate xpl3 0 0
     diode xpl3
@@ -509,12 +510,12 @@ proc build {} {
     track $y_n_b [expr {[cx xinv_n 0] - 0.3}] [expr {$x_en_n + 0.3}]
     track $y_n_a [expr {[cx xclamp 0] - 0.3}] [expr {$x_iin_clamp + 0.3}]
     track $y_p_gate [expr {$x_en + 0.3}] [expr {[gx xinv_p 0] - 0.3}]
-    track $y_p_vrep [expr {$x_en_n + 0.3}] [expr {[cx xinv_p 0] - 0.3}]
+    track $y_p_drain_a [expr {$x_en_n + 0.3}] [expr {[cx xinv_p 0] - 0.3}]
     trunk $x_en $y_en $y_p_gate
     via2 $x_en $y_en
     via2 $x_en $y_p_gate
     trunk $x_en_n $y_n_b $y_en_n
-    foreach y [list $y_n_b $y_en_n_gate $y_p_vrep $y_en_n] { via2 $x_en_n $y }
+    foreach y [list $y_n_b $y_en_n_gate $y_p_drain_a $y_en_n] { via2 $x_en_n $y }
     track $y_en_n [expr {$x_en_n - 0.3}] [expr {[gx xhd1 0] + 0.3}]
 
     # join iin to the stage 1 gates
@@ -533,14 +534,14 @@ proc build {} {
     # join n1 and vrep of the two rows
     set x_n1_m [expr {[lindex [dict get $wells xpl1] 1] + 1.1}]
     set x_vrep_m [expr {[lindex [dict get $wells xpr] 1] + 1.1}]
-    track $y_p_n1 [expr {[cx xpl1 0] - 0.3}] [expr {$x_n1_m + 0.3}]
-    track $y_p_vrep [expr {[cx xpr 0] - 0.3}] [expr {$x_vrep_m + 0.3}]
-    trunk $x_n1_m $y_n_a $y_p_n1
+    track $y_p_drain_b [expr {[cx xpl1 0] - 0.3}] [expr {$x_n1_m + 0.3}]
+    track $y_p_drain_a [expr {[cx xpr 0] - 0.3}] [expr {$x_vrep_m + 0.3}]
+    trunk $x_n1_m $y_n_a $y_p_drain_b
     via2 $x_n1_m $y_n_a
-    via2 $x_n1_m $y_p_n1
-    trunk $x_vrep_m $y_n_b $y_p_vrep
+    via2 $x_n1_m $y_p_drain_b
+    trunk $x_vrep_m $y_n_b $y_p_drain_a
     via2 $x_vrep_m $y_n_b
-    via2 $x_vrep_m $y_p_vrep
+    via2 $x_vrep_m $y_p_drain_a
 
     # run n1 and vrep through the sinks to the stage 2 NMOS
     set x_n1_g3 [expr {($ring2_x2 + $ring3_x1) / 2}]
@@ -560,10 +561,10 @@ proc build {} {
 
     # join n2 to the stage 3 gates and Cc
     set x_n2_p [expr {$s3_x1 - 1.1}]
-    track $y_p_n1 [expr {[cx xp2 8] - 0.3}] [expr {$x_n2_p + 0.3}]
+    track $y_p_drain_b [expr {[cx xp2 8] - 0.3}] [expr {$x_n2_p + 0.3}]
     track $y_p_n2 [expr {$x_n2_p - 0.3}] [expr {[gx xp3 0] + 0.3}]
     trunk $x_n2_p $y_n2 $y_p_n2
-    foreach y [list $y_n2 $y_p_n1 $y_p_n2] { via2 $x_n2_p $y }
+    foreach y [list $y_n2 $y_p_drain_b $y_p_n2] { via2 $x_n2_p $y }
     set x_n2_n [expr {[cx xn3 0] + 0.4}]
     track $y_n_b [expr {[cx xn23 0] - 0.3}] [expr {$x_n2_n + 0.3}]
     track $y_gate3 [expr {[gx xn3 0] - 0.3}] [expr {$x_n2_n + 0.3}]
@@ -573,10 +574,10 @@ proc build {} {
 
     # join tia to the output diodes, Cc, Cf and the string
     set x_tia_p [expr {$s4_x1 - 1.1}]
-    track $y_p_vrep [expr {[cx xp3 0] - 0.3}] [expr {[cx xpl3 0] + 0.3}]
-    trunk $x_tia_p $y_tia $y_p_vrep
+    track $y_p_drain_a [expr {[cx xp3 0] - 0.3}] [expr {[cx xpl3 0] + 0.3}]
+    trunk $x_tia_p $y_tia $y_p_drain_a
     via2 $x_tia_p $y_tia
-    via2 $x_tia_p $y_p_vrep
+    via2 $x_tia_p $y_p_drain_a
     set x_tia_n [expr {[cx xnl3 4] + 0.4}]
     track $y_n_a [expr {[cx xn3 0] - 0.3}] [expr {$x_tia_n + 0.3}]
     trunk $x_tia_n $y_n_a $y_tia
@@ -599,7 +600,7 @@ proc build {} {
     pin en metal2 [expr {$x_en + 0.0}] [expr {$y_en}]
     pin iin metal2 [expr {$x_iin_clamp + 1.0}] $y_gate1
     pin tia metal2 [expr {$x_tia_n - 1.0}] $y_tia
-    pin vrep metal2 [expr {$x_vrep_m - 0.6}] $y_p_vrep
+    pin vrep metal2 [expr {$x_vrep_m - 0.6}] $y_p_drain_a
     pin vg metal2 [expr {[gx xs1 0] + 1.0}] $y_vg
     pin vload metal2 [expr {$vload_x1 + 0.5}] $y_gate1
     pin fb metal2 [expr {$x_fb_string + 1.0}] $y_fb
