@@ -104,7 +104,7 @@ The first circuit was swept over all 64 gain codes at tt, ss and ff, and two pro
      - Coarse span at fine 15 of 4.8 dB at tt, 12.8 dB at ss and 2.6 dB at ff, and under 2 dB at fine 0. The coarse loads were fixed ibias mirrors while the self-biased stage-1 current follows process and temperature.
      - the coarse gain is nearly inert at ff
      - A servo in gain_ctrl holds vtrip0 - vrep at n UT ln N of an unequal weak-inversion pair, with N picked by the coarse code (1.25, 2.5, 5 and 10), and drives one sink on stage 1 and its twin on the replica. vtrip0 is buffered from the summing chain.
-     - gain_table bench (own rows coarse_span and fine_step_min): coarse span 16.1 dB at tt, 16.2 dB at ss and 16.1 dB at ff, smallest fine step 2.29 dB (tt). Fine 0 keeps about 2 dB, because the string is in strong inversion there. stab bench: servo margin at least 64.5 deg (ss, coarse 0), buffer at least 100 deg.
+     - gain_table bench (own rows coarse_span, fine_step_min and coarse_step_min) in the whole sign-off run of commit 672ecf4, with the extracted core: coarse span 16.1 dB at tt, 16.5 dB at ss and 15.9 dB at ff, smallest fine step 2.29 dB (tt), smallest coarse step at fine 15 5.10 dB (ff). Fine 0 keeps about 2 dB, because the string is in strong inversion there. stab bench: servo margin at least 64.2 deg (ss, coarse 0), buffer at least 100 deg (ff).
    * - 10
      - Loads as a fixed ratio of the stage-1 current. At tt the lvt PMOS is a stiff source and at ss it is in weak inversion, so no one ratio gives the span at every corner without driving iin below 0 V.
      - the obvious fix for 9 fails
@@ -135,4 +135,4 @@ The first circuit was swept over all 64 gain codes at tt, ss and ff, and two pro
      - Drawn core parasitics. Magic reports the metal4 over metal3 overlap of each MIM as wiring beside the device (88 fF across Cc and 91 fF across Cf, about 5% of each), and the isolated p-well of the string puts 48 fF from fb to avdd, so supply noise couples into the input.
      - erodes the loop margin and the bandwidth slightly; a supply rejection term at the input
      - Kept. The extracted netlist is what the chain benches simulate, so the extra Cc and Cf are counted in every row. The ring of the deep n-well is tied to avdd as the plan asks.
-     - stab and bw benches on the extracted core at tt and ff: pm_tia at least 59.3 deg (ff) and bw at least 91.1 kHz (tt). The supply coupling is not simulated by any bench.
+     - stab and bw benches on the extracted core in the whole sign-off run of commit 672ecf4: pm_tia at least 59.3 deg (ff) and bw at least 71.2 kHz (ss). The supply coupling is not simulated by any bench.

@@ -22,43 +22,46 @@ The transimpedance is twice the resistance of the string, because the converter 
 
 ## Results
 
-The figures below come from the schematic, with junction areas on every device and estimated wire loads, from one whole `signoff run signoff/turia.toml` (kind models) made before tia_core was drawn. Each figure is the worst value over the corners that its row names. The chain benches now simulate the extracted tia_core, capacitance only. The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
+Every figure below comes from one whole `signoff run signoff/turia.toml` (kind models), made by `.ci/run` on a clean clone of commit 672ecf4. In every chain bench the TIA core is simulated as extracted from its layout (capacitance only), and every other block, the sequencer's kit cells too, from its schematic with junction areas and estimated wire loads. The source column says so for each row. Each figure is the worst value over the corners that its row names: tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
 
-| row | figure | limit | worst value | corner |
-|---|---|---|---|---|
-| tz_high | transimpedance, highest setting, 1 kHz | at least 120 dBohm | 124.0 dBohm | ff |
-| tz_low | transimpedance, lowest setting, 1 kHz | at most 80 dBohm | 69.2 dBohm | ff |
-| bw | -3 dB bandwidth, 8 settings | at least 20 kHz | 73.3 kHz | ss |
-| irn_1k | input noise at 1 kHz, highest setting | at most 0.4 pA/rtHz | 0.288 pA/rtHz | ff |
-| irn_20k | input noise at 20 kHz, highest setting | at most 0.4 pA/rtHz | 0.206 pA/rtHz | ff |
-| thd | THD, 10 uA peak-to-peak, lowest setting | at most -36 dBc | -52.1 dBc | ss |
-| ipd | avdd and vcm current in power-down | at most 200 nA | 4.96 nA | ff |
-| power | active power, 4 coarse settings | at most 1.5 mW | 0.676 mW | tt |
-| wake | pd_n release to ready | at most 100 us | 61.3 us | tt, ss, ff |
-| settle | output at ready against its final value | at most 1 % | 0.0001 % | tt |
-| chip_high | whole chip, 100 nA to 50 nA step, highest setting | at least 120 dBohm | 125.7 dBohm | tt, ff |
-| chip_low | whole chip, 5 uA step, lowest setting | at most 80 dBohm | 67.3 dBohm | tt |
-| cm | output common mode error, 4 coarse settings | at most 10 mV | 3.21 mV | ff |
-| cm_mismatch | the same under mismatch, 10 samples | at most 10 mV | 3.62 mV | tt |
-| pm_tia | TIA loop margin, 8 settings | at least 50 deg | 59.0 deg | ff |
-| pm_amp | gate driver, coarse servo, vtrip0 buffer and both converter op-amps, 8 settings each | at least 50 deg | 64.5 deg | ss |
-| ipd_clock_stopped | power-down current with the clock stopped first (own row) | at most 200 nA | 22.6 nA | ff |
-| coarse_span | coarse 3 minus coarse 0 at fine 15, 1 kHz (own row) | at least 12 dB | 16.1 dB | ff |
-| fine_step_min | smallest step between adjacent fine codes (own row) | at least 1 dB | 2.29 dB | tt |
-| offset_trim | offset after DCOC trim, 10 samples (stretch) | at most 5 mV | 3.16 mV | tt |
-| offset_raw | offset at DCOC code 8, 10 samples (reported) |  | 0.06 to 7.36 mV | tt |
-| dynamic_range | THD input over integrated noise (reported) |  | 100.7 to 103.4 dB | all |
-| seq_standby | sequencer dvdd current in power-down, clock running (reported) |  | 683 nA | ff |
-| model, seq_bench, seq_reset, seq_setup, seq_hold, seq_route | model agreement and sequencer logic checks | | not built yet | |
+| row | figure | limit | worst value | corner | source |
+|---|---|---|---|---|---|
+| tz_high | transimpedance, highest setting, 1 kHz | at least 120 dBohm | 124.0 dBohm | ff | extracted core, schematic chain |
+| tz_low | transimpedance, lowest setting, 1 kHz | at most 80 dBohm | 69.2 dBohm | ff | extracted core, schematic chain |
+| bw | -3 dB bandwidth, 8 settings | at least 20 kHz | 71.2 kHz | ss | extracted core, schematic chain |
+| irn_1k | input noise at 1 kHz, highest setting | at most 0.4 pA/rtHz | 0.287 pA/rtHz | ff | extracted core, schematic chain |
+| irn_20k | input noise at 20 kHz, highest setting | at most 0.4 pA/rtHz | 0.206 pA/rtHz | ff | extracted core, schematic chain |
+| thd | THD, 10 uA peak-to-peak, lowest setting | at most -36 dBc | -52.2 dBc | ss | extracted core, schematic chain |
+| ipd | avdd and vcm current in power-down | at most 200 nA | 4.99 nA | ff | extracted core, schematic chain |
+| power | active power, 4 coarse settings | at most 1.5 mW | 0.676 mW | tt | extracted core, schematic chain |
+| wake | pd_n release to ready | at most 100 us | 61.3 us | tt, ss, ff | extracted core, schematic chain |
+| settle | output at ready against its final value | at most 1 % | 0.0001 % | ss | extracted core, schematic chain |
+| chip_high | whole chip, 100 nA to 50 nA step, highest setting | at least 120 dBohm | 125.7 dBohm | tt, ss, ff | extracted core, schematic chain |
+| chip_low | whole chip, 5 uA step, lowest setting | at most 80 dBohm | 67.3 dBohm | tt | extracted core, schematic chain |
+| cm | output common mode error, 4 coarse settings | at most 10 mV | 3.21 mV | ff | extracted core, schematic chain |
+| cm_mismatch | the same under mismatch, 10 samples | at most 10 mV | 3.41 mV | tt | extracted core, schematic chain |
+| pm_tia | TIA loop margin, 8 settings | at least 50 deg | 59.3 deg | ff | extracted core, schematic chain |
+| pm_amp | gate driver, coarse servo, vtrip0 buffer and both converter op-amps, 8 settings each | at least 50 deg | 64.2 deg | ss | extracted core, schematic chain |
+| ipd_clock_stopped | power-down current with the clock stopped first (own row) | at most 200 nA | 22.7 nA | ff | extracted core, schematic chain |
+| coarse_span | coarse 3 minus coarse 0 at fine 15, 1 kHz (own row) | at least 12 dB | 15.9 dB | ff | extracted core, schematic chain |
+| fine_step_min | smallest step between adjacent fine codes (own row) | at least 1 dB | 2.29 dB | tt | extracted core, schematic chain |
+| coarse_step_min | smallest step between adjacent coarse codes at fine 15 (own row) | at least 0 dB | 5.10 dB | ff | extracted core, schematic chain |
+| offset_trim | offset after DCOC trim, 10 samples (stretch) | at most 5 mV | 3.28 mV | tt | extracted core, schematic chain |
+| offset_raw | offset at DCOC code 8, 10 samples (reported) |  | 0.27 to 6.19 mV | tt | extracted core, schematic chain |
+| dynamic_range | THD input over integrated noise (reported) |  | 100.7 to 103.3 dB | all | extracted core, schematic chain |
+| seq_standby | sequencer dvdd current in power-down, clock running (reported) |  | 683 nA | ff | extracted core, schematic chain |
+| model, seq_bench, seq_reset, seq_setup, seq_hold, seq_route | model agreement and sequencer logic checks | | not built yet | | |
 
-The drawn TIA core has its own configuration, `signoff/tia_core.toml` (kind analog), with zero DRC errors in Magic and the kit's KLayout deck, an LVS match and one row on the core alone. Its figures come from the extracted layout. The layout is described in doc/notes/tia-core-layout.md.
+signoff labels these rows "met on the schematic" because the configuration still holds blocks that are not drawn. The coarse gain comes from a servo that sets the shift of the trip point (doc/notes/coarse-servo.md). At fine 0 the coarse span is only about 2 dB, because the string is in strong inversion there.
 
-| row | figure | limit | worst value | corner |
-|---|---|---|---|---|
-| trip_offset | stage 1 trip against the replica, loop closed, the load of every coarse setting | at most 10 mV | 5.44 mV | ff |
-| area | tia_core as drawn | | 14,750 um2 | |
+The drawn TIA core has its own configuration, `signoff/tia_core.toml` (kind analog), which gave SIGNOFF PASS in the same `.ci/run`: zero DRC errors in Magic and the kit's KLayout deck, an LVS match, the planted layout fault caught and one row on the core alone, from the extracted layout. The layout is described in doc/notes/tia-core-layout.md.
 
-Rows that are not met, or whose parts are not built yet, are listed with their reason in `signoff/pending`, which CI prints.
+| row | figure | limit | worst value | corner | source |
+|---|---|---|---|---|---|
+| trip_offset | stage 1 trip against the replica, loop closed, the load of every coarse setting | at most 10 mV | 5.44 mV | ff | extracted core |
+| area | tia_core as drawn | | 14,750 um2 | | layout |
+
+The short benches were also run once at five crossing corners outside CI, with every row met (doc/crossings.md).
 
 ## Using it
 
