@@ -29,6 +29,13 @@ proc via3 {x y} { centered $x $y 0.32 0.32; sky130::via3_draw }
 
 proc track {y x1 x2} { rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}] }
 proc trunk {x y1 y2} { rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
+
+# join two metal2 tracks at x with a metal3 trunk
+proc riser {x y1 y2} {
+    trunk $x $y1 $y2
+    via2 $x $y1
+    via2 $x $y2
+}
 proc vline {x y1 y2} { rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2 }
 proc hline {y x1 x2} { rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}] }
 
@@ -511,9 +518,7 @@ proc build {} {
     track $y_n_a [expr {[cx xclamp 0] - 0.3}] [expr {$x_iin_clamp + 0.3}]
     track $y_p_gate [expr {$x_en + 0.3}] [expr {[gx xinv_p 0] - 0.3}]
     track $y_p_drain_a [expr {$x_en_n + 0.3}] [expr {[cx xinv_p 0] - 0.3}]
-    trunk $x_en $y_en $y_p_gate
-    via2 $x_en $y_en
-    via2 $x_en $y_p_gate
+    riser $x_en $y_en $y_p_gate
     trunk $x_en_n $y_n_b $y_en_n
     foreach y [list $y_n_b $y_en_n_gate $y_p_drain_a $y_en_n] { via2 $x_en_n $y }
     track $y_en_n [expr {$x_en_n - 0.3}] [expr {[gx xhd1 0] + 0.3}]
@@ -523,41 +528,29 @@ proc build {} {
     set iin_units {}
     foreach unit $units { if {[lindex $unit 1] eq "xn1"} { lappend iin_units [gx [lindex $unit 0] 0] } }
     track $y_gate1 [expr {$x_iin_clamp - 0.3}] [expr {max([lindex $iin_units end], $x_iin_p) + 0.3}]
-    trunk $x_iin_clamp $y_n_a $y_gate1
-    via2 $x_iin_clamp $y_n_a
-    via2 $x_iin_clamp $y_gate1
+    riser $x_iin_clamp $y_n_a $y_gate1
     track $y_p_gate [expr {[gx xp1 2] - 0.3}] [expr {$x_iin_p + 0.3}]
-    trunk $x_iin_p $y_gate1 $y_p_gate
-    via2 $x_iin_p $y_gate1
-    via2 $x_iin_p $y_p_gate
+    riser $x_iin_p $y_gate1 $y_p_gate
 
     # join n1 and vrep of the two rows
     set x_n1_m [expr {[lindex [dict get $wells xpl1] 1] + 1.1}]
     set x_vrep_m [expr {[lindex [dict get $wells xpr] 1] + 1.1}]
     track $y_p_drain_b [expr {[cx xpl1 0] - 0.3}] [expr {$x_n1_m + 0.3}]
     track $y_p_drain_a [expr {[cx xpr 0] - 0.3}] [expr {$x_vrep_m + 0.3}]
-    trunk $x_n1_m $y_n_a $y_p_drain_b
-    via2 $x_n1_m $y_n_a
-    via2 $x_n1_m $y_p_drain_b
-    trunk $x_vrep_m $y_n_b $y_p_drain_a
-    via2 $x_vrep_m $y_n_b
-    via2 $x_vrep_m $y_p_drain_a
+    riser $x_n1_m $y_n_a $y_p_drain_b
+    riser $x_vrep_m $y_n_b $y_p_drain_a
 
     # run n1 and vrep through the sinks to the stage 2 NMOS
     set x_n1_g3 [expr {($ring2_x2 + $ring3_x1) / 2}]
     track $y_n_a [expr {$n1_a_x1 - 0.3}] [expr {$x_n1_g3 + 0.3}]
     track $y_n_b [expr {$n1_a_x1 - 0.3}] [expr {[cx sinks [expr {2 * $sink_nf}]] + 0.3}]
     track $y_gate3 [expr {$x_n1_g3 - 0.3}] [expr {[gx xn23 0] + 0.3}]
-    trunk $x_n1_g3 $y_n_a $y_gate3
-    via2 $x_n1_g3 $y_n_a
-    via2 $x_n1_g3 $y_gate3
+    riser $x_n1_g3 $y_n_a $y_gate3
 
     # take n1 to the stage 2 PMOS gates
     set x_n1_p [expr {[gx xp2 3] + 1.0}]
     track $y_p_gate [expr {[gx xp2 3] - 0.3}] [expr {$x_n1_p + 0.3}]
-    trunk $x_n1_p $y_n_a $y_p_gate
-    via2 $x_n1_p $y_n_a
-    via2 $x_n1_p $y_p_gate
+    riser $x_n1_p $y_n_a $y_p_gate
 
     # join n2 to the stage 3 gates and Cc
     set x_n2_p [expr {$s3_x1 - 1.1}]
@@ -575,23 +568,15 @@ proc build {} {
     # join tia to the output diodes, Cc, Cf and the string
     set x_tia_p [expr {$s4_x1 - 1.1}]
     track $y_p_drain_a [expr {[cx xp3 0] - 0.3}] [expr {[cx xpl3 0] + 0.3}]
-    trunk $x_tia_p $y_tia $y_p_drain_a
-    via2 $x_tia_p $y_tia
-    via2 $x_tia_p $y_p_drain_a
+    riser $x_tia_p $y_tia $y_p_drain_a
     set x_tia_n [expr {[cx xnl3 4] + 0.4}]
     track $y_n_a [expr {[cx xn3 0] - 0.3}] [expr {$x_tia_n + 0.3}]
-    trunk $x_tia_n $y_n_a $y_tia
-    via2 $x_tia_n $y_n_a
-    via2 $x_tia_n $y_tia
-    trunk $x_tia_string $y_tia $y_s1
-    via2 $x_tia_string $y_tia
-    via2 $x_tia_string $y_s1
+    riser $x_tia_n $y_n_a $y_tia
+    riser $x_tia_string $y_tia $y_s1
     track $y_tia [expr {$x_tia_p - 0.3}] [expr {$x_tia_n + 0.3}]
 
     # join fb to Cf
-    trunk $x_fb_string $y_fb $y_s1
-    via2 $x_fb_string $y_fb
-    via2 $x_fb_string $y_s1
+    riser $x_fb_string $y_fb $y_s1
     track $y_fb [expr {$x_fb_string - 0.3}] [expr {$cf_x1 + 2.3}]
 
     # label the ports in the schematic's order
