@@ -175,8 +175,10 @@ def pd(folder):
     table, path = load(folder, "pd.dat")
     time = column(table, "time", path)
     logic = -window_mean(time, column(table, "i(vdvdd)", path), 20e-6, 30e-6)
-    report("ipd_na", standby_current(time, table, path) * 1e9)
+    analog = standby_current(time, table, path)
+    report("ipd_na", analog * 1e9)
     report("iseq_pd_na", logic * 1e9)
+    report("istandby_na", (analog + logic) * 1e9)
 
 
 def pd_stopped(folder):

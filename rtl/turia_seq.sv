@@ -16,6 +16,7 @@ module turia_seq (
   localparam logic [5:0] UNCLAMP_AT = 6'd57;
   localparam logic [5:0] READY_AT   = 6'd59;
 
+  logic       gated_clk;
   logic       sync_first;
   logic [5:0] count;
   logic       delay_sdc_n;
@@ -37,35 +38,42 @@ module turia_seq (
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_bias_first  (.A(clear_tia_n),  .X(delay_bias_n));
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_bias_second (.A(delay_bias_n), .X(clear_bias_n));
 
+  // Gate the clock from the pin
+  // pd_n itself enables the gate. An enable from the synchroniser would stop the
+  // clock with sync_first cleared, and wake-up would never start. A plain AND
+  // toggles no inner node while pd_n is low, where a latch-based gate cell
+  // still switches its own clock inverters.
+  (* keep *) sky130_fd_sc_hd__and2_1 clock_gate (.A(clk), .B(pd_n), .X(gated_clk));
+
   // Synchronise pd_n, second stage is en_bias
-  always_ff @(posedge clk or negedge pd_n)
+  always_ff @(posedge gated_clk or negedge pd_n)
     if (!pd_n) sync_first <= 1'b0;
     else       sync_first <= 1'b1;
 
-  always_ff @(posedge clk or negedge clear_bias_n)
+  always_ff @(posedge gated_clk or negedge clear_bias_n)
     if (!clear_bias_n) en_bias <= 1'b0;
     else               en_bias <= sync_first;
 
   // Count wake-up and settling, saturating
-  always_ff @(posedge clk or negedge pd_n)
+  always_ff @(posedge gated_clk or negedge pd_n)
     if (!pd_n)                             count <= '0;
     else if (en_bias && count != READY_AT) count <= count + 6'd1;
 
   // Release the blocks in order
-  always_ff @(posedge clk or negedge clear_tia_n)
+  always_ff @(posedge gated_clk or negedge clear_tia_n)
     if (!clear_tia_n) en_tia <= 1'b0;
     else              en_tia <= count >= TIA_AT;
 
-  always_ff @(posedge clk or negedge clear_sdc_n)
+  always_ff @(posedge gated_clk or negedge clear_sdc_n)
     if (!clear_sdc_n) en_sdc <= 1'b0;
     else              en_sdc <= count >= SDC_AT;
 
   // Unclamp after settling, then raise ready
-  always_ff @(posedge clk or negedge pd_n)
+  always_ff @(posedge gated_clk or negedge pd_n)
     if (!pd_n) clamp <= 1'b1;
     else       clamp <= !(count >= UNCLAMP_AT);
 
-  always_ff @(posedge clk or negedge pd_n)
+  always_ff @(posedge gated_clk or negedge pd_n)
     if (!pd_n) ready <= 1'b0;
     else       ready <= count == READY_AT;
 

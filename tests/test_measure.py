@@ -280,6 +280,7 @@ def test_power_down_counts_the_vcm_current(tmp_path, monkeypatch, capsys):
     assert status == 0
     assert figures["ipd_na"] == [pytest.approx(5.0)]
     assert figures["iseq_pd_na"] == [pytest.approx(500.0)]
+    assert figures["istandby_na"] == [pytest.approx(505.0)]
 
 
 # Gain table
