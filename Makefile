@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/turia.toml
 export TMPDIR := /tmp
 
-.PHONY: all test unit signoff layout layout-png chip review review-iin review-op review-dcoc review-pulse crossings clean
+.PHONY: all whole-chip test unit signoff layout layout-png chip review review-iin review-op review-dcoc review-pulse crossings clean
 
-all: seq build/seq_cells.spice chip
+all: whole-chip
 
 include rtl/rtl.mk
 
@@ -42,10 +42,34 @@ RENDER_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 layout-png: $(LAYOUT)
 	$(RENDER_PYTHON) scripts/render_layout.py $(LAYOUT) doc/tia_core_layout.png
 
-# whole chip at typical
-chip: seq build/seq_cells.spice
-	$(SIGNOFF) sim $(CONFIG) chip --corner tt
-	$(SIGNOFF) sim $(CONFIG) chip_low --corner tt
+# whole-chip benches at typical, in parallel
+# Each bench runs in its own folder under build/whole, and its log is printed if it fails.
+WHOLE_CHIP := chip chip_low power pd pd_stopped
+WHOLE_CORNER ?= tt
+
+whole-chip: seq build/seq_cells.spice $(LAYOUT)
+	@echo "make: running $(words $(WHOLE_CHIP)) whole-chip benches at $(WHOLE_CORNER) in parallel: $(WHOLE_CHIP)"
+	@echo "make: each takes 3 to 7 minutes; their logs are in build/whole/BENCH.log"
+	@$(MAKE) --no-print-directory -j $(words $(WHOLE_CHIP)) $(addprefix build/whole/,$(addsuffix .done,$(WHOLE_CHIP)))
+	@echo "make: all whole-chip benches finished"
+
+build/whole/%.done: FORCE
+	@mkdir -p build/whole
+	@rm -f $@
+	@echo "  $*: started at $$(date +%H:%M:%S)"
+	@start=$$(date +%s); \
+	if $(SIGNOFF) sim $(CONFIG) $* --corner $(WHOLE_CORNER) -j 1 --out build/whole/$* > build/whole/$*.log 2>&1; then \
+		echo "  $*: finished in $$(( $$(date +%s) - start )) s"; \
+		grep -e "^row " build/whole/$*.log | sed 's/^/    /'; \
+		touch $@; \
+	else \
+		echo "  $*: FAILED after $$(( $$(date +%s) - start )) s, log follows"; \
+		cat build/whole/$*.log; exit 1; \
+	fi
+
+chip: whole-chip
+
+FORCE:
 
 # review runs, outside CI
 review: review-iin review-op review-dcoc review-pulse

@@ -114,8 +114,8 @@ The first circuit was swept over all 64 gain codes at tt, ss and ff, and two pro
    * - 11
      - Sequencer standby with the clock running: 683 nA from dvdd at ff against about 5 nA with the clock stopped. A clock gate enabled from the synchroniser deadlocks wake-up, and a latch-based gate cell still toggles its clock inverters.
      - erodes power-down, and a wrong gate breaks wake-up
-     - Open. The clock gate is not built yet, so the sequencer still runs its clock in power-down.
-     - pd bench at ff, seq_standby (reported): 683 nA.
+     - A plain sky130_fd_sc_hd__and2_1 of clk and pd_n clocks every flop, so the gate is enabled by the pin itself and toggles no inner node while pd_n is low. Own row chip_standby: avdd, dvdd and vcm together with the clock running, at most 50 nA at ff. seq_bench drives pd_n rising with clk high and low and pulses at several clock phases.
+     - pd bench at ff (``signoff sim signoff/turia.toml pd --corner ff``, extracted core, schematic chain): seq_standby fell from 683 nA to 5.13 nA and chip_standby is 10.11 nA. chip bench at tt: wake 61.25 us, as before the gate.
    * - 12
      - Crossings, slow process at 85 C and at 27 C with resistors and capacitors low. The sequencer draws 3.75 uA (ss_hot) and 3.0 uA (ss_rc_low) from dvdd in power-down, almost all of it between clock edges. The kit's pfet_01v8_hvt of W 0.42 um and L 0.5 um in each delay cell of the clear chain conducts about 0.59 uA at ss and 85 C with its gate at dvdd, where ngspice with model checks on rejects that bin (Pclm and Dsub negative).
      - a model fault, no row affected; it would block a standby row that counts dvdd at a slow corner

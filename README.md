@@ -67,7 +67,7 @@ The short benches were also run once at five crossing corners outside CI, with e
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the sequencer and runs the whole chip at tt, at the highest and the lowest setting, printing its figures |
+| `make` | synthesises the sequencer, draws the core and runs the five whole-chip benches (chip, chip_low, power, pd, pd_stopped) at tt in parallel, printing each bench as it starts and ends with its figures; about 5 minutes on 5 cores (`WHOLE_CORNER=ss make` for another corner) |
 | `make test` | the CI check: the own tests (pytest), the tia_core layout, then `signoff run` whole on signoff/tia_core.toml and signoff/turia.toml |
 | `make layout` | draws tia_core in Magic from layout/tia_core.tcl into build/layout/tia_core.gds and .mag, and stops on any Magic or DRC error |
 | `make layout-png` | renders doc/tia_core_layout.png from the GDS with the klayout Python module |
