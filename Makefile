@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/turia.toml
 export TMPDIR := /tmp
 
-.PHONY: all test unit signoff layout layout-png chip review review-iin review-op review-dcoc review-pulse crossings clean
+.PHONY: all test unit signoff layout layout-png flow flow-png chip review review-iin review-op review-dcoc review-pulse crossings clean
 
 all: seq build/seq_cells.spice chip
 
@@ -41,6 +41,19 @@ RENDER_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 
 layout-png: $(LAYOUT)
 	$(RENDER_PYTHON) scripts/render_layout.py $(LAYOUT) doc/tia_core_layout.png
+
+# sequencer through the stock OpenROAD flow, run folder build/flow
+FLOW_GDS := build/flow/results/sky130hd/turia_seq/base/6_final.gds
+
+flow:
+	flow/run.sh build/flow
+
+$(FLOW_GDS):
+	flow/run.sh build/flow
+
+# picture of the routed sequencer for the docs
+flow-png: $(FLOW_GDS)
+	$(RENDER_PYTHON) flow/render_layout.py $(FLOW_GDS) doc/turia_seq_layout.png
 
 # whole chip at typical
 chip: seq build/seq_cells.spice

@@ -45,6 +45,13 @@ def worst_slack(text, check):
     return slack
 
 
+def check_parasitics(text):
+    # read_spef only warns about nets and pins that the database lacks
+    stray = re.findall(r"^\[(?:WARNING|ERROR) STA-16\d\d\].*$", text, re.MULTILINE)
+    if stray:
+        raise ReportError(f"the parasitics do not match the design: {stray[0]}")
+
+
 def router_markers(text):
     return int(only_match(r"^router markers (\d+)\s*$", text, "router markers"))
 
@@ -62,6 +69,8 @@ def route_metric(path):
 
 def figures(slow_report, fast_report, route_json):
     reports = {"slow": read_report(slow_report), "fast": read_report(fast_report)}
+    for text in reports.values():
+        check_parasitics(text)
     lines = []
     for check in ("setup", "hold"):
         for corner in ("slow", "fast"):

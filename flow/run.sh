@@ -30,14 +30,14 @@ for lib in ss_100C_1v60 ff_n40C_1v95; do
 done
 
 # Keep every output out of the sources and out of the flow
-mkdir -p "$1"
-run=$(cd "$1" && pwd)
-flow_home=$(cd "$FLOW_HOME" && pwd)
+run=$(realpath -m "$1")
+flow_home=$(realpath "$FLOW_HOME")
 case "$run/" in
   "$flow_home"/*) fail "the run folder $run lies inside FLOW_HOME" ;;
   "$root"/build/*) ;;
   "$root"/*) fail "the run folder $run lies in the source tree outside build/" ;;
 esac
+mkdir -p "$run"
 
 # Start from an empty run
 rm -rf "$run/logs" "$run/objects" "$run/reports" "$run/results" \

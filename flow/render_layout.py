@@ -1,0 +1,64 @@
+"""Generates doc/turia_seq_layout.png from the flow's 6_final.gds"""
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+# layers, bottom to top: (layer, datatype, fill colour, frame colour, dither pattern)
+LAYERS = [
+    (64, 20, 0xA0D0A0, 0x408040, 1),    # n-well
+    (65, 20, 0x60C060, 0x208020, 0),    # diffusion
+    (66, 20, 0xE04040, 0xA02020, 0),    # poly
+    (67, 20, 0xB080E0, 0x7040A0, 2),    # local interconnect
+    (68, 20, 0x4080FF, 0x2050C0, 2),    # metal 1
+    (69, 20, 0xFF80C0, 0xC04080, 3),    # metal 2
+    (70, 20, 0x40C0C0, 0x208080, 4),    # metal 3
+    (71, 20, 0xFFA040, 0xC06000, 4),    # metal 4
+    (72, 20, 0xC0C040, 0x808000, 5),    # metal 5
+]
+
+
+def main(argv):
+    gds = argv[1] if len(argv) > 1 else "build/flow/results/sky130hd/turia_seq/base/6_final.gds"
+    png = argv[2] if len(argv) > 2 else "doc/turia_seq_layout.png"
+    if not os.path.isfile(gds):
+        print(f"render_layout: {gds} is missing; run make flow first", file=sys.stderr)
+        return 1
+
+    print(f"render_layout: reading {gds}")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.load_layout(gds, True)
+    layout = view.cellview(index).layout()
+    top = layout.top_cell()
+    if top is None or top.name != "turia_seq":
+        print(f"render_layout: {gds} has no top cell turia_seq", file=sys.stderr)
+        return 1
+
+    # Show the drawn layers only, in a fixed order
+    view.clear_layers()
+    for layer, datatype, fill, frame, dither in LAYERS:
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@1"
+        props.fill_color = fill
+        props.frame_color = frame
+        props.dither_pattern = dither
+        view.insert_layer(view.end_layers(), props)
+
+    view.max_hier()
+    view.zoom_fit()
+    box = top.dbbox()
+    width = 600
+    height = max(200, int(width * box.height() / box.width()))
+    print(f"render_layout: {box.width():.1f} um x {box.height():.1f} um, {width} x {height} pixels")
+    view.save_image(png, width, height)
+    print(f"render_layout: wrote {png} ({os.path.getsize(png) // 1024} kB)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
