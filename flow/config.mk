@@ -25,8 +25,9 @@ export PLACE_DENSITY = 0.55
 export BUFFER_PORTS_ARGS = -outputs -buffer_cell sky130_fd_sc_hd__buf_2
 
 # Timing corners
+# At 1.6 V the cells are slower cold than hot, so the slow view is the one at -40 C.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(TURIA_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(TURIA_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(TURIA_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 

@@ -8,7 +8,6 @@ root=$(dirname "$here")
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 PYTHON=${PYTHON:-python3}
 OPENROAD=${OPENROAD:-openroad}
-lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 fail() {
   echo "flow: $*" >&2
@@ -25,9 +24,6 @@ show_tail() {
 [ $# -eq 1 ] || fail "usage: flow/run.sh RUN_DIR"
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts"
 command -v "$OPENROAD" >/dev/null || fail "$OPENROAD is not on the path"
-for lib in ss_100C_1v60 ff_n40C_1v95; do
-  [ -f "$lib_dir/sky130_fd_sc_hd__$lib.lib" ] || fail "no $lib Liberty under $lib_dir"
-done
 
 # Keep every output out of the sources and out of the flow
 run=$(realpath -m "$1")
@@ -39,6 +35,23 @@ case "$run/" in
 esac
 mkdir -p "$run"
 
+# Call the stock flow from the run folder
+flow_make() {
+  (cd "$run" && make -f "$flow_home/Makefile" DESIGN_CONFIG="$here/config.mk" \
+    WORK_HOME="$run" NUM_CORES=2 "$@")
+}
+
+# Take the corners' Liberty from the configuration
+corner_lib() {
+  local lib
+  lib=$(flow_make -s "print-$1" | sed -n "s/^$1: //p")
+  [ -n "$lib" ] && [ "$(echo "$lib" | wc -w)" -eq 1 ] && [ -f "$lib" ] ||
+    fail "$1 in flow/config.mk must name one Liberty file, not '$lib'"
+  echo "$lib"
+}
+slow_lib=$(corner_lib SLOW_LIB_FILES)
+fast_lib=$(corner_lib FAST_LIB_FILES)
+
 # Start from an empty run
 rm -rf "$run/logs" "$run/objects" "$run/reports" "$run/results" \
   "$run/flow.log" "$run/report_slow.log" "$run/report_fast.log"
@@ -48,8 +61,7 @@ logs=$run/logs/sky130hd/turia_seq/base
 # Run the flow to the finished design
 echo "flow: running OpenROAD-flow-scripts into $run (log in flow.log)"
 start=$(date +%s)
-if ! (cd "$run" && make -f "$flow_home/Makefile" DESIGN_CONFIG="$here/config.mk" \
-    WORK_HOME="$run" NUM_CORES=2 finish) > "$run/flow.log" 2>&1; then
+if ! flow_make finish > "$run/flow.log" 2>&1; then
   show_tail "$run/flow.log" 40
   fail "the flow stopped, see $run/flow.log"
 fi
@@ -64,8 +76,8 @@ done
 # Report each corner on its own
 for corner in slow fast; do
   case $corner in
-    slow) lib=$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
-    fast) lib=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
+    slow) lib=$slow_lib ;;
+    fast) lib=$fast_lib ;;
   esac
   echo "flow: timing the routed design at the $corner corner"
   if ! (cd "$run" && TURIA_CORNER=$corner TURIA_LIB=$lib TURIA_ODB=$results/6_final.odb \
