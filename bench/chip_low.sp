@@ -10,7 +10,7 @@
 .include bench/coarse_static.spice
 
 * power-down released at 5 us
-Vpd pd_source 0 pwl(0 0 5u 0 5.005u {dvdd})
+Vpd pd_source 0 pwl(0 0 5u 0 5.0015u {dvdd})
 Rpd pd_source pd_n 50
 
 * 5 uA step at 80 us

@@ -9,7 +9,7 @@
 .include bench/clock.spice
 
 * power-down released at 2 us
-Vpd pd_source 0 pwl(0 0 2u 0 2.005u {dvdd})
+Vpd pd_source 0 pwl(0 0 2u 0 2.0015u {dvdd})
 Rpd pd_source pd_n 50
 Ipd iin 0 0
 

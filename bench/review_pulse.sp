@@ -10,7 +10,7 @@
 .include bench/coarse_static.spice
 
 * wake at 2 us, then a 400 ns pd_n pulse between two clock edges at 70.3 us
-Vpd pd_source 0 pwl(0 0 2u 0 2.005u {dvdd} 70.3u {dvdd} 70.305u 0 70.7u 0 70.705u {dvdd})
+Vpd pd_source 0 pwl(0 0 2u 0 2.0015u {dvdd} 70.3u {dvdd} 70.3015u 0 70.7u 0 70.7015u {dvdd})
 Rpd pd_source pd_n 50
 Ipd iin 0 100n
 

@@ -7,8 +7,7 @@ create_clock -name clk -period 1000 [get_ports clk]
 
 # Input edges
 # The kit's cells are characterised for edges up to 1.5 ns, so clk and pd_n
-# are timed with 1 ns edges (20 to 80 percent). The 5 ns ramps of the benches
-# (3 ns from 20 to 80 percent) lie outside the Liberty tables.
+# are timed with 1 ns edges (20 to 80 percent), as the benches drive them.
 set_input_transition 1.0 [all_inputs]
 
 # Power-down pin

@@ -34,8 +34,8 @@ A three-stage push-pull inverter TIA has a string of four triode nfet_01v8 devic
 | iin | input | about 0.55 V | photodiode cathode; light draws current out of the pin and raises outp minus outn |
 | ibias | input | 10 uA into the pin | bias reference, opened in power-down |
 | vcm | input | 0.9 V | output common-mode reference, driven through 100 ohm |
-| clk | input | dvdd | 1 MHz clock; it may run in power-down |
-| pd_n | input | dvdd | power-down, active low, asynchronous |
+| clk | input | dvdd | 1 MHz clock with edges of 1 ns or less (20 to 80 %); it may run in power-down |
+| pd_n | input | dvdd | power-down, active low, asynchronous, edges of 1 ns or less |
 | coarse1, coarse0 | input | avdd | static coarse code, 3 is the highest transimpedance |
 | fine3 to fine0 | input | avdd | static fine code, 15 is the highest transimpedance |
 | dcoc3 to dcoc0 | input | avdd | static offset trim, 8 is the untrimmed middle code |

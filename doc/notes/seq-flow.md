@@ -56,7 +56,7 @@ CORE_UTILIZATION is 30 % with an aspect ratio of 1 and a 2 um margin, and PLACE_
 
 Each load is the drawn gate area that the enable drives, at 8.5 fF/um2 plus 20 % for overlap, and the 10 fF wire estimate of spice/turia.spice. Both views were chosen by timing the database of an earlier run with each candidate. ss_n40C_1v60 gave 995.91 ns of setup slack against 996.33 ns for ss_100C_1v60, and ff_n40C_1v95 gave 0.208 ns of hold slack against 0.222 ns for ff_100C_1v95. Only the outputs are buffered (BUFFER_PORTS_ARGS), because a buffer on clk or pd_n would sit in front of the clock gate and the delay chain.
 
-Note that the testbenches drive clk and pd_n with 5 ns ramps, which are 3 ns from 20 to 80 %. That lies outside the Liberty tables, so the timing holds for the 1 ns edges above and the benches show the slower edges on transistors.
+The testbenches drove clk and pd_n with 5 ns ramps at first, 3 ns from 20 to 80 %, which lies outside the Liberty tables. They now drive 1.5 ns ramps (0.9 ns from 20 to 80 %), so the benches and the timing see the same edges.
 
 ## Results
 
@@ -76,7 +76,7 @@ The run took 52 s of wall time on two threads. The steps of the flow account for
 
 **Kept cells off the supplies.** With dont_touch set right after synthesis, every later global connection printed `[WARNING ODB-0383] delay_tia_second is marked do not touch and will be skipped in global connections.`, once for each of the seven cells. In 6_final.def their VPWR, VGND, VPB and VNB pins were on no net. Fix: flow/keep_cells.tcl connects the supplies of these seven cells before it marks them, and the report checks each supply pin.
 
-**Input edges beyond the Liberty tables.** With the benches' 3 ns edges as the input transition, `report_check_types -max_slew` listed every pin on clk and pd_n, for example `clock_gate/A 1.50 3.00 -1.50 (VIOLATED)`. At 1.5 ns the same pins read `-0.00 (VIOLATED)`. Fix: 1 ns edges in the constraints, with the edge rate noted above as a requirement on whatever drives the block.
+**Input edges beyond the Liberty tables.** With the benches' 3 ns edges as the input transition, `report_check_types -max_slew` listed every pin on clk and pd_n, for example `clock_gate/A 1.50 3.00 -1.50 (VIOLATED)`. At 1.5 ns the same pins read `-0.00 (VIOLATED)`. Fix: 1 ns edges in the constraints and 1.5 ns ramps in the benches, with the edge rate a requirement on whatever drives the block (see the datasheet's pin table).
 
 **Delay cells as output buffers.** The flow's port buffering printed `[INFO RSZ-0028] Inserted 5 sky130_fd_sc_hd__clkdlybuf4s15_1 output buffers.`, a delay cell on every enable. Fix: BUFFER_PORTS_ARGS gives `-outputs -buffer_cell sky130_fd_sc_hd__buf_2`.
 
