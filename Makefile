@@ -6,7 +6,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/turia.toml
 export TMPDIR := /tmp
 
-.PHONY: all test unit signoff layout layout-png chip review review-iin review-op review-dcoc review-pulse crossings clean
+.PHONY: all test unit signoff layout layout-png chip review review-iin review-op review-dcoc review-pulse crossings \
+	seq-bench seq-reset clean
 
 all: seq build/seq_cells.spice chip
 
@@ -79,6 +80,19 @@ crossings: seq build/seq_cells.spice
 		$(SIGNOFF) sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --samples 0 \
 			--out build/crossings/$$corner || status=1; \
 	done; exit $$status
+
+# sequencer testbench and reset test in Icarus
+SEQ_PARAMS ?= model/turia_tt.params
+
+seq-bench:
+	$(PYTHON) tb/seq_sim.py bench --params $(SEQ_PARAMS) --out build/seq_bench
+	@grep -h "^failures = " build/seq_bench/seq_bench.sim.log
+
+seq-reset:
+	$(PYTHON) tb/seq_sim.py reset --out build/seq_reset
+	@for netlist in rtl gates; do \
+		echo "$$netlist: $$(grep -h '^unknown_outputs = ' build/seq_reset/seq_reset_$$netlist.sim.log)"; \
+	done
 
 unit:
 	$(PYTHON) -m pytest -q tests
