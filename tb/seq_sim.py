@@ -34,6 +34,7 @@ def read_figure(text, name):
     return values[0]
 
 
+# Find the kit's cell models
 def kit_files():
     folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_VERILOG
     files = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
@@ -43,6 +44,7 @@ def kit_files():
     return files
 
 
+# Pick and make the run folder
 def run_folder(option, name):
     if option:
         folder = Path(option)
@@ -55,6 +57,7 @@ def run_folder(option, name):
     return folder
 
 
+# Run one tool into its log, and stop on a failure
 def run_logged(command, log, cwd, environment=None, echo=False):
     result = subprocess.run([str(word) for word in command], cwd=cwd, env=environment,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -83,6 +86,7 @@ def simulate(folder, name, top, sources, defines=(), parameters=()):
     return run_logged(["vvp", "-n", image], folder / f"{name}.sim.log", folder, echo=True)
 
 
+# Run the testbench around the model
 def bench(arguments):
     folder = run_folder(arguments.out, "seq_bench")
     params = Path(arguments.params)
@@ -91,13 +95,19 @@ def bench(arguments):
     if not params.is_file():
         raise SimError(f"model parameter file not found: {params}")
     sources = [ROOT / "tb/turia_seq_tb.sv", ROOT / "model/turia_model.sv", ROOT / "rtl/turia_seq.sv"]
-    seed = arguments.seed if arguments.seed is not None else int(os.environ.get("SIGNOFF_SEED", "1"))
+    seed = arguments.seed
+    if seed is None:
+        text = os.environ.get("SIGNOFF_SEED") or "1"
+        if not text.isdigit():
+            raise SimError(f"SIGNOFF_SEED is not a whole number: {text}")
+        seed = int(text)
     print(f"seq_sim: model parameters {params}, seed {seed}", flush=True)
     text = simulate(folder, "seq_bench", "turia_seq_tb", sources, [f'TURIA_PARAMS="{params}"'],
                     [f"SEED={seed}"])
     read_figure(text, "failures")
 
 
+# Synthesise the RTL in the run folder, so that a patched copy is tested as patched
 def synthesise(folder):
     netlist = folder / "turia_seq.v"
     netlist.unlink(missing_ok=True)
@@ -112,6 +122,7 @@ def synthesise(folder):
     return netlist
 
 
+# Run the reset test on the RTL and on its gate netlist
 def reset(arguments):
     folder = run_folder(arguments.out, "seq_reset")
     testbench = ROOT / "tb/turia_seq_reset_tb.sv"
@@ -123,13 +134,16 @@ def reset(arguments):
 
 def main():
     parser = argparse.ArgumentParser(description="Run the sequencer testbench or reset test in Icarus.")
-    parser.add_argument("bench", choices=["bench", "reset"])
+    parser.add_argument("test", choices=["bench", "reset"], help="the testbench or the reset test")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/seq_bench or build/seq_reset)")
     parser.add_argument("--params", default=DEFAULT_PARAMS, help=f"model parameter file (default {DEFAULT_PARAMS})")
     parser.add_argument("--seed", type=int, help="model seed (default $SIGNOFF_SEED, else 1)")
     arguments = parser.parse_args()
     try:
-        bench(arguments) if arguments.bench == "bench" else reset(arguments)
+        if arguments.test == "bench":
+            bench(arguments)
+        else:
+            reset(arguments)
     except SimError as error:
         print(f"seq_sim: error: {error}", file=sys.stderr)
         return 1

@@ -73,6 +73,8 @@ The short benches were also run once at five crossing corners outside CI, with e
 | `make layout-png` | renders doc/tia_core_layout.png from the GDS with the klayout Python module |
 | `make review` | the review runs of the design review, outside CI (DC sweep of the input, operating points at ss, follower slope, short pd_n pulse) |
 | `make crossings` | the short benches at the five crossing corners of bench/crossings.toml, outside CI; signoff prints each row against its limit, and each corner leaves its table in build/crossings/CORNER/spec/table.md (see doc/crossings.md) |
+| `make seq-bench` | the sequencer's self-checking testbench around the real-number model in Icarus, printing `failures`; `SEQ_PARAMS=FILE` selects the model's parameter file (default model/turia_tt.params) |
+| `make seq-reset` | the sequencer's reset test in Icarus on the RTL and on a gate netlist synthesised from it, printing `unknown_outputs` for each |
 | `make unit` | the own tests alone |
 
 `.ci/run` installs the Python packages that the tests and benches import (numpy, pytest) and calls `make test`.
@@ -81,7 +83,7 @@ The short benches were also run once at five crossing corners outside CI, with e
 
 `signoff` is the project's sign-off and a tool that the project needs. It judges every row of the specification on the benches in `bench/`, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-The build also needs ngspice, Yosys (with read_slang), Magic, make and python3 with numpy and pytest, and the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`). signoff runs netgen and KLayout for the checks of the layout. The picture of the layout needs a Python with the klayout module (`PYTHON_EXE` where it is set, otherwise python3).
+The build also needs ngspice, Yosys (with read_slang), Icarus Verilog 13, Magic, make and python3 with numpy and pytest, and the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`). signoff runs netgen and KLayout for the checks of the layout. The picture of the layout needs a Python with the klayout module (`PYTHON_EXE` where it is set, otherwise python3).
 
 ## Layout of the repository
 
@@ -89,6 +91,7 @@ The build also needs ngspice, Yosys (with read_slang), Magic, make and python3 w
 |---|---|
 | spice | one block a file: bias, tia_core, gain_ctrl, dcoc, sdc_opamp, out_clamp; afe, sdc and turia are the levels above them |
 | rtl | the sequencer turia_seq.sv, its Yosys script and make fragment |
+| tb | the sequencer's testbench and reset test, and seq_sim.py, which compiles and runs them in Icarus for the benches seq_bench and seq_reset |
 | layout | tia_core.tcl, the Magic script that draws the TIA core |
 | scripts | verilog_to_spice.py, which turns the gate netlist into a SPICE subcircuit of kit cells, and render_layout.py, which draws the picture of the layout |
 | bench | ngspice testbenches, their frames, and post.py and measure.py, which turn the written tables into figures |
