@@ -229,3 +229,83 @@ def report(name, value, digits=4):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.{digits}g}")
     sys.stdout.flush()
+
+
+# Model parameters
+
+def linear_slope(x, y):
+    """Least-squares slope of y against x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 2 or len(x) != len(y):
+        raise MeasureError(f"a slope needs at least two points of x and y, got {len(x)} and {len(y)}")
+    if np.ptp(x) == 0:
+        raise MeasureError("a slope needs at least two distinct x values")
+    centred = x - np.mean(x)
+    return float(np.sum(centred * (y - np.mean(y))) / np.sum(centred * centred))
+
+
+def clip_level(x, y, x0):
+    """Output excursion from the level at x0 at which the incremental gain falls to half.
+
+    A side of the sweep on which the gain never falls to half does not clip inside
+    the sweep and is left out; the smaller excursion of the sides that clip is returned.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 5 or len(x) != len(y) or np.any(np.diff(x) <= 0):
+        raise MeasureError("a clip level needs a rising sweep of at least five points")
+    if not x[1] < x0 < x[-2]:
+        raise MeasureError(f"the sweep {x[0]:g} to {x[-1]:g} does not pass {x0:g} with room on both sides")
+    gain = np.diff(y) / np.diff(x)
+    middle = 0.5 * (x[1:] + x[:-1])
+    centre = int(np.argmin(np.abs(middle - x0)))
+    small_signal = gain[centre]
+    if small_signal == 0:
+        raise MeasureError(f"zero gain at {x0:g}")
+    level = float(np.interp(x0, x, y))
+    excursions = []
+    for indices, edge_offset in ((range(centre, len(gain)), 0), (range(centre, -1, -1), 1)):
+        for index in indices:
+            if gain[index] / small_signal < 0.5:
+                excursions.append(abs(y[index + edge_offset] - level))
+                break
+    if not excursions:
+        raise MeasureError(f"the output never clips between {x[0]:g} and {x[-1]:g}")
+    return float(min(excursions))
+
+
+def settle_time(time, values, start, stop, fraction=0.01):
+    """Time from start until the record stays within fraction of its step of the value at stop."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    initial = float(np.interp(start, time, values))
+    final = float(np.interp(stop, time, values))
+    step = abs(final - initial)
+    if step == 0:
+        raise MeasureError(f"no step between {start:g} and {stop:g} s")
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    outside = inside[np.abs(values[inside] - final) > fraction * step]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    settled = time[min(last + 1, len(time) - 1)] - start
+    if settled > 0.8 * (stop - start):
+        raise MeasureError(f"still settling {settled:g} s after {start:g} s, too close to the end of the window")
+    return float(settled)
+
+
+def tone(time, values, frequency, periods=2):
+    """Complex amplitude of one frequency over the last whole periods of a record."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    span = periods / frequency
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise MeasureError(f"record of {time[-1] - time[0]:g} s is shorter than {periods} periods")
+    samples = 256 * periods
+    grid = time[-1] - span + np.arange(samples) * span / samples
+    uniform = np.interp(grid, time, values)
+    angle = 2 * math.pi * frequency * grid
+    return complex(2 * np.mean(uniform * np.cos(angle)), 2 * np.mean(uniform * np.sin(angle)))
