@@ -245,6 +245,22 @@ def linear_slope(x, y):
     return float(np.sum(centred * (y - np.mean(y))) / np.sum(centred * centred))
 
 
+def closed_loop_pole_hz(freq, response, peaking_db=1.0):
+    """-3 dB frequency below the first point of the sweep.
+
+    A response that peaks by more than peaking_db before it falls 3 dB gives
+    the frequency of its peak, where the loop crossover sets the edge.
+    """
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
+    end = below[0] if len(below) else len(magnitude)
+    peak = int(np.argmax(magnitude[:end]))
+    if magnitude[peak] > magnitude[0] * 10 ** (peaking_db / 20):
+        return float(freq[peak])
+    return bandwidth_hz(freq, response, reference=freq[0])
+
+
 def clip_level(x, y, x0):
     """Output excursion from the level at x0 at which the incremental gain falls to half.
 

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, bandwidth_hz, clip_level, column, linear_slope, read_table, report,
+from measure import (MeasureError, bandwidth_hz, clip_level, closed_loop_pole_hz, column, linear_slope, read_table, report,
                      settle_time, tone, transimpedance_db, value_at)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -95,7 +95,7 @@ def string_resistance(folder, coarse, fine):
 def tia_pole(folder, coarse, fine):
     table, path = load(folder, f"pole_c{coarse}_f{fine}.dat")
     freq = column(table, "frequency", path)
-    return bandwidth_hz(freq, column(table, "v(tia,vrep)", path), reference=freq[0])
+    return closed_loop_pole_hz(freq, column(table, "v(tia,vrep)", path))
 
 
 def tia_levels(folder):

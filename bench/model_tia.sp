@@ -68,7 +68,7 @@ foreach coarse 0 1 2 3
     let next = 5m * 2 * $sweep_step / abs(v(tia)[1] - v(iin)[1] - v(tia)[0] + v(iin)[0])
     set sweep_step = $&next
 
-    ac dec 10 100 10meg
+    ac dec 10 100 100meg
     set outfile = pole_c{$coarse}_f{$fine}.dat
     wrdata $outfile v(tia,vrep)
   end
