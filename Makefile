@@ -7,7 +7,7 @@ CONFIG := signoff/turia.toml
 export TMPDIR := /tmp
 
 .PHONY: all test unit signoff layout layout-png chip review review-iin review-op review-dcoc review-pulse crossings clean \
-	model-params
+	model-params model-records model-linearity model-noise model-trim
 
 all: seq build/seq_cells.spice chip
 
@@ -91,6 +91,22 @@ model-params: layout
 	  echo "# corner tt; edit nothing here, rerun the target instead"; \
 	  cat $(MODEL_RUN)/turia_model.params; } > model/turia_tt.params
 	@echo "make model-params: wrote model/turia_tt.params"
+
+# records on the model, outside CI (doc/model-records.md)
+RECORDS := build/model-records
+
+model-records: model-linearity model-noise model-trim
+
+model-linearity:
+	$(PYTHON) bench/model_records.py linearity --out $(RECORDS)
+
+model-noise:
+	$(PYTHON) bench/model_records.py noise --out $(RECORDS)
+
+# The trim bench's own mismatch samples give the spread of the raw offset.
+model-trim: layout
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 10 -j 2 --out $(RECORDS)/trim_bench
+	$(PYTHON) bench/model_records.py trim --out $(RECORDS) --samples $(RECORDS)/trim_bench
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -325,3 +325,54 @@ def tone(time, values, frequency, periods=2):
     uniform = np.interp(grid, time, values)
     angle = 2 * math.pi * frequency * grid
     return complex(2 * np.mean(uniform * np.cos(angle)), 2 * np.mean(uniform * np.sin(angle)))
+
+
+# Model records
+
+def line_departure(x, y, fraction=0.01, fit_share=0.1):
+    """First point of a rising sweep where y leaves its small-signal line by fraction of the signal.
+
+    The line is fitted to the first fit_share of the sweep. Returns that
+    point's x and y.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) != len(y) or np.any(np.diff(x) <= 0):
+        raise MeasureError("a linearity sweep needs rising inputs, one output each")
+    fitted = max(3, int(len(x) * fit_share))
+    if fitted >= len(x):
+        raise MeasureError(f"a linearity sweep of {len(x)} points is too short for a fit over {fitted}")
+    slope = linear_slope(x[:fitted], y[:fitted])
+    intercept = float(np.mean(y[:fitted]) - slope * np.mean(x[:fitted]))
+    line = intercept + slope * x
+    signal = np.abs(line - line[0])
+    away = np.nonzero((np.arange(len(x)) >= fitted) & (np.abs(y - line) > fraction * signal))[0]
+    if len(away) == 0:
+        raise MeasureError(f"the output stays within {fraction:.0%} of its line up to {x[-1]:g}")
+    return float(x[away[0]]), float(y[away[0]])
+
+
+def amplitude_density(values, interval, segment):
+    """One-sided amplitude spectral density by Welch's method, Hann window, half overlap."""
+    values = np.asarray(values, dtype=float)
+    if segment < 16 or len(values) < 2 * segment:
+        raise MeasureError(f"{len(values)} samples are too few for segments of {segment}")
+    window = np.hanning(segment)
+    starts = range(0, len(values) - segment + 1, segment // 2)
+    power = np.zeros(segment // 2 + 1)
+    for start in starts:
+        piece = values[start:start + segment]
+        spectrum = np.fft.rfft((piece - np.mean(piece)) * window)
+        power += np.abs(spectrum) ** 2
+    power *= 2 * interval / (np.sum(window ** 2) * len(starts))
+    power[0] /= 2
+    return np.fft.rfftfreq(segment, interval), np.sqrt(power)
+
+
+def best_trim(outputs):
+    """Code and output of the smallest output magnitude over the DCOC codes."""
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.ndim != 1 or len(outputs) == 0 or not np.all(np.isfinite(outputs)):
+        raise MeasureError("a trim needs one finite output for each code")
+    code = int(np.argmin(np.abs(outputs)))
+    return code, float(outputs[code])

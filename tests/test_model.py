@@ -230,3 +230,57 @@ def test_model_stops_on_a_bad_parameter_file(tmp_path, damage):
     result = run_dc_bench(tmp_path)
     assert result.returncode != 0
     assert "FATAL" in result.stdout + result.stderr
+
+
+# Records
+
+def test_line_departure_of_a_clipped_line():
+    current = np.linspace(0, 2e-6, 401)
+    output = np.minimum(-0.001 + 1.68e6 * current, 1.3)
+    departure, level = measure.line_departure(current, output)
+    assert level == pytest.approx(1.3)
+    # the first 5 nA step past 1% under the line, (1.3 + 0.01 * 0.001) / 0.99 on the line
+    edge = ((1.3 + 1e-5) / 0.99 + 0.001) / 1.68e6
+    assert edge < departure <= edge + 5e-9
+    doubled = np.minimum(-0.001 + 3.36e6 * current, 1.3)
+    assert edge / 2 < measure.line_departure(current, doubled)[0] <= edge / 2 + 5e-9
+
+
+def test_line_departure_needs_a_departure():
+    current = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError, match="stays within"):
+        measure.line_departure(current, 1e6 * current)
+
+
+def test_density_of_white_noise():
+    rng = np.random.default_rng(3)
+    interval = 1e-6
+    for sigma in (1e-3, 2e-3):
+        freq, density = measure.amplitude_density(rng.normal(0, sigma, 2 ** 16), interval, 1024)
+        inside = (freq > 1e3) & (freq < 400e3)
+        assert np.sqrt(np.mean(density[inside] ** 2)) == pytest.approx(sigma * math.sqrt(2 * interval), rel=0.03)
+    with pytest.raises(measure.MeasureError, match="too few"):
+        measure.amplitude_density(np.zeros(100), interval, 1024)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_trim_in_either_order(order):
+    outputs = [order * (0.0061 - 0.0068 * code) for code in range(16)]
+    assert measure.best_trim(outputs) == (1, pytest.approx(order * -0.0007))
+    assert measure.best_trim(outputs[::-1]) == (14, pytest.approx(order * -0.0007))
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.best_trim([0.001, float("nan")])
+
+
+def test_records_read_the_parameter_file(tmp_path):
+    import model_records
+    path = tmp_path / "model.params"
+    model.write_params(str(path), "tt", SCALARS, [1e3] * 64, [80e3] * 64)
+    scalars, tables = model_records.read_params(str(path))
+    assert scalars["conv_gain"] == pytest.approx(1.94)
+    assert tables["r_string_ohm"][63] == pytest.approx(1e3)
+    path.write_text(path.read_text().replace("swing_v 1.3", "swing_v 1.3 V"))
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        model_records.read_params(str(path))
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        model_records.read_params(str(tmp_path / "absent.params"))

@@ -73,6 +73,8 @@ The short benches were also run once at five crossing corners outside CI, with e
 | `make layout-png` | renders doc/tia_core_layout.png from the GDS with the klayout Python module |
 | `make review` | the review runs of the design review, outside CI (DC sweep of the input, operating points at ss, follower slope, short pd_n pulse) |
 | `make crossings` | the short benches at the five crossing corners of bench/crossings.toml, outside CI; signoff prints each row against its limit, and each corner leaves its table in build/crossings/CORNER/spec/table.md (see doc/crossings.md) |
+| `make model-params` | runs the model bench at tt and writes its parameters to model/turia_tt.params, which the sequencer's testbench reads |
+| `make model-records` | the records on the model, outside CI: linearity, a long noise spectrum and the DCOC trim over drawn offsets (see doc/model-records.md) |
 | `make unit` | the own tests alone |
 
 `.ci/run` installs the Python packages that the tests and benches import (numpy, pytest) and calls `make test`.
@@ -91,7 +93,8 @@ The build also needs ngspice, Yosys (with read_slang), Magic, make and python3 w
 | rtl | the sequencer turia_seq.sv, its Yosys script and make fragment |
 | layout | tia_core.tcl, the Magic script that draws the TIA core |
 | scripts | verilog_to_spice.py, which turns the gate netlist into a SPICE subcircuit of kit cells, and render_layout.py, which draws the picture of the layout |
-| bench | ngspice testbenches, their frames, and post.py and measure.py, which turn the written tables into figures |
+| bench | ngspice testbenches, their frames, and post.py and measure.py, which turn the written tables into figures; model.py and model_records.py drive the model bench and the records |
+| model | the real-number model turia_model.sv, its Icarus testbenches and the generated tt parameters |
 | signoff | turia.toml, the copy of the locked limits, tia_core.toml with its own limits, and pending |
 | tests | tests of the own measurement and netlist code, with their inputs in tests/cases and the planted faults in tests/faults |
 | doc | the design review and the design notes |
