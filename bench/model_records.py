@@ -70,7 +70,7 @@ def linearity(folder, params):
         current = column(table, "iin")
         differential = column(table, "v(outp,outn)")
         departure, level = line_departure(current, differential)
-        print(f"{name} setting (coarse {coarse}, fine {fine}): leaves 1% of its line at {departure * 1e9:.1f} nA "
+        print(f"{name} setting (coarse {coarse}, fine {fine}): leaves 1% of its line at {departure * 1e6:.4g} uA "
               f"and {level:.3f} V, clips at {np.max(differential):.3f} V")
 
 
