@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, bandwidth_hz, clip_level, closed_loop_pole_hz, column, linear_slope, read_table, report,
-                     settle_time, tone, transimpedance_db, value_at)
+from measure import (MeasureError, bandwidth_hz, clip_level, closed_loop_pole_hz, column, linear_slope, read_table,
+                     report, settle_time, tone, transimpedance_db, value_at)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODES = 64
@@ -20,7 +20,6 @@ VCM = 0.9
 NOISE_FREQUENCY = 1e3
 DCOC_FIT_CODES = range(5, 12)
 TONE_FREQUENCY = 1e3
-TONE_AMPLITUDE = 10e-9
 WAKE_WINDOWS = {"bias": (2e-6, 12e-6), "tia": (12e-6, 52e-6), "sdc": (52e-6, 82e-6), "clamp": (92e-6, 100e-6)}
 SIMULATION_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                               r"could not find include file|no such vector", re.I | re.M)
@@ -31,10 +30,6 @@ def environment(name):
     if not value:
         raise MeasureError(f"{name} is not set; run this bench through signoff")
     return value
-
-
-def code_of(coarse, fine):
-    return 16 * coarse + fine
 
 
 def load(folder, name):
