@@ -41,20 +41,20 @@ Then bench/model.py writes turia_model.params and model_figures.md (the gain tab
 
 ## Agreement
 
-tz_err_db from `signoff sim signoff/turia.toml model` at each corner, with the extracted tia_core and the other blocks from their schematics. The model row allows at most 0.5 dB.
+tz_err_db from `signoff run signoff/turia.toml --only spec,faults -j 2` at commit fd19885, with the extracted tia_core and the other blocks from their schematics. The model row allows at most 0.5 dB and was met at all three corners. The whole-chip benches of that run did not start, because the sequencer netlist (make seq) had not been built in that work tree, so the run says nothing about their rows.
 
 | coarse | fine | tt | ss | ff |
 |---|---|---|---|---|
-| 0 | 0 | 0.105 | @SS00@ | @FF00@ |
-| 0 | 15 | 0.030 | @SS015@ | @FF015@ |
-| 1 | 0 | 0.075 | @SS10@ | @FF10@ |
-| 1 | 15 | 0.010 | @SS115@ | @FF115@ |
-| 2 | 0 | 0.049 | @SS20@ | @FF20@ |
-| 2 | 15 | 0.010 | @SS215@ | @FF215@ |
-| 3 | 0 | 0.031 | @SS30@ | @FF30@ |
-| 3 | 15 | 0.025 | @SS315@ | @FF315@ |
+| 0 | 0 | 0.105 | 0.151 | 0.081 |
+| 0 | 15 | 0.030 | 0.051 | 0.024 |
+| 1 | 0 | 0.075 | 0.113 | 0.055 |
+| 1 | 15 | 0.010 | 0.025 | 0.006 |
+| 2 | 0 | 0.049 | 0.076 | 0.035 |
+| 2 | 15 | 0.010 | 0.000 | 0.009 |
+| 3 | 0 | 0.031 | 0.050 | 0.020 |
+| 3 | 15 | 0.025 | 0.020 | 0.022 |
 
-The largest error is at the lowest setting, where the model is about 0.1 dB high. The model uses the string's own resistance, while the chain's transimpedance also carries the finite gain of the TIA loop, which is lowest when the string is smallest.
+The largest error is at the lowest setting, where the model is 0.08 to 0.15 dB high. The model uses the string's own resistance, while the chain's transimpedance also carries the finite gain of the TIA loop, which is lowest when the string is smallest.
 
 Each corner's run takes about 3 minutes on one core, most of it in the 64 DC and AC runs of model_tia.sp.
 
@@ -82,7 +82,7 @@ The fault gain_ctrl_fine_taps_swapped (tests/faults/gain_ctrl_fine_taps_swapped.
 | 2 | 11640 ohm | 17010 ohm (+3.29 dB) | 17020 ohm | 11660 ohm (-3.29 dB) |
 | 3 | 17320 ohm | 26550 ohm (+3.71 dB) | 26580 ohm | 17350 ohm (-3.71 dB) |
 
-The fault fails the fine_step_min row, whose smallest step between adjacent fine codes turns negative.
+The fault fails the fine_step_min row in the same signoff run, whose smallest step between adjacent fine codes turns negative (-3.51 to -3.84 dB at the three corners).
 
 ## Limits of the model
 
