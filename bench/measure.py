@@ -229,3 +229,150 @@ def report(name, value, digits=4):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.{digits}g}")
     sys.stdout.flush()
+
+
+# Model parameters
+
+def linear_slope(x, y):
+    """Least-squares slope of y against x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 2 or len(x) != len(y):
+        raise MeasureError(f"a slope needs at least two points of x and y, got {len(x)} and {len(y)}")
+    if np.ptp(x) == 0:
+        raise MeasureError("a slope needs at least two distinct x values")
+    centred = x - np.mean(x)
+    return float(np.sum(centred * (y - np.mean(y))) / np.sum(centred * centred))
+
+
+def closed_loop_pole_hz(freq, response, peaking_db=1.0):
+    """-3 dB frequency below the first point of the sweep.
+
+    A response that peaks by more than peaking_db before it falls 3 dB gives
+    the frequency of its peak, where the loop crossover sets the edge.
+    """
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
+    end = below[0] if len(below) else len(magnitude)
+    peak = int(np.argmax(magnitude[:end]))
+    if magnitude[peak] > magnitude[0] * 10 ** (peaking_db / 20):
+        return float(freq[peak])
+    return bandwidth_hz(freq, response, reference=freq[0])
+
+
+def clip_level(x, y, x0):
+    """Output excursion from the level at x0 at which the incremental gain falls to half.
+
+    A side of the sweep on which the gain never falls to half does not clip inside
+    the sweep and is left out; the smaller excursion of the sides that clip is returned.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 5 or len(x) != len(y) or np.any(np.diff(x) <= 0):
+        raise MeasureError("a clip level needs a rising sweep of at least five points")
+    if not x[1] < x0 < x[-2]:
+        raise MeasureError(f"the sweep {x[0]:g} to {x[-1]:g} does not pass {x0:g} with room on both sides")
+    gain = np.diff(y) / np.diff(x)
+    middle = 0.5 * (x[1:] + x[:-1])
+    centre = int(np.argmin(np.abs(middle - x0)))
+    small_signal = gain[centre]
+    if small_signal == 0:
+        raise MeasureError(f"zero gain at {x0:g}")
+    level = float(np.interp(x0, x, y))
+    excursions = []
+    for indices, edge_offset in ((range(centre, len(gain)), 0), (range(centre, -1, -1), 1)):
+        for index in indices:
+            if gain[index] / small_signal < 0.5:
+                excursions.append(abs(y[index + edge_offset] - level))
+                break
+    if not excursions:
+        raise MeasureError(f"the output never clips between {x[0]:g} and {x[-1]:g}")
+    return float(min(excursions))
+
+
+def settle_time(time, values, start, stop, fraction=0.01):
+    """Time from start until the record stays within fraction of its step of the value at stop."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    initial = float(np.interp(start, time, values))
+    final = float(np.interp(stop, time, values))
+    step = abs(final - initial)
+    if step == 0:
+        raise MeasureError(f"no step between {start:g} and {stop:g} s")
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    outside = inside[np.abs(values[inside] - final) > fraction * step]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    settled = time[min(last + 1, len(time) - 1)] - start
+    if settled > 0.8 * (stop - start):
+        raise MeasureError(f"still settling {settled:g} s after {start:g} s, too close to the end of the window")
+    return float(settled)
+
+
+def tone(time, values, frequency, periods=2):
+    """Complex amplitude of one frequency over the last whole periods of a record."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    span = periods / frequency
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise MeasureError(f"record of {time[-1] - time[0]:g} s is shorter than {periods} periods")
+    samples = 256 * periods
+    grid = time[-1] - span + np.arange(samples) * span / samples
+    uniform = np.interp(grid, time, values)
+    angle = 2 * math.pi * frequency * grid
+    return complex(2 * np.mean(uniform * np.cos(angle)), 2 * np.mean(uniform * np.sin(angle)))
+
+
+# Model records
+
+def line_departure(x, y, fraction=0.01, fit_share=0.1):
+    """First point of a rising sweep where y leaves its small-signal line by fraction of the signal.
+
+    The line is fitted to the first fit_share of the sweep. Returns that
+    point's x and y.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) != len(y) or np.any(np.diff(x) <= 0):
+        raise MeasureError("a linearity sweep needs rising inputs, one output each")
+    fitted = max(3, int(len(x) * fit_share))
+    if fitted >= len(x):
+        raise MeasureError(f"a linearity sweep of {len(x)} points is too short for a fit over {fitted}")
+    slope = linear_slope(x[:fitted], y[:fitted])
+    intercept = float(np.mean(y[:fitted]) - slope * np.mean(x[:fitted]))
+    line = intercept + slope * x
+    signal = np.abs(line - line[0])
+    away = np.nonzero((np.arange(len(x)) >= fitted) & (np.abs(y - line) > fraction * signal))[0]
+    if len(away) == 0:
+        raise MeasureError(f"the output stays within {fraction:.0%} of its line up to {x[-1]:g}")
+    return float(x[away[0]]), float(y[away[0]])
+
+
+def amplitude_density(values, interval, segment):
+    """One-sided amplitude spectral density by Welch's method, Hann window, half overlap."""
+    values = np.asarray(values, dtype=float)
+    if segment < 16 or len(values) < 2 * segment:
+        raise MeasureError(f"{len(values)} samples are too few for segments of {segment}")
+    window = np.hanning(segment)
+    starts = range(0, len(values) - segment + 1, segment // 2)
+    power = np.zeros(segment // 2 + 1)
+    for start in starts:
+        piece = values[start:start + segment]
+        spectrum = np.fft.rfft((piece - np.mean(piece)) * window)
+        power += np.abs(spectrum) ** 2
+    power *= 2 * interval / (np.sum(window ** 2) * len(starts))
+    power[0] /= 2
+    return np.fft.rfftfreq(segment, interval), np.sqrt(power)
+
+
+def best_trim(outputs):
+    """Code and output of the smallest output magnitude over the DCOC codes."""
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.ndim != 1 or len(outputs) == 0 or not np.all(np.isfinite(outputs)):
+        raise MeasureError("a trim needs one finite output for each code")
+    code = int(np.argmin(np.abs(outputs)))
+    return code, float(outputs[code])
