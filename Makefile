@@ -42,7 +42,7 @@ $(LAYOUT): layout/tia_core.tcl
 RENDER_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 
 layout-png: $(LAYOUT)
-	$(RENDER_PYTHON) scripts/render_layout.py $(LAYOUT) doc/tia_core_layout.png
+	$(RENDER_PYTHON) scripts/render_layout.py $(LAYOUT) doc/tia_core_layout.png tia_core 1600
 
 # sequencer through the stock OpenROAD flow, run folder build/flow
 FLOW_GDS := build/flow/results/sky130hd/turia_seq/base/6_final.gds
@@ -55,7 +55,7 @@ $(FLOW_GDS):
 
 # picture of the routed sequencer for the docs
 flow-png: $(FLOW_GDS)
-	$(RENDER_PYTHON) flow/render_layout.py $(FLOW_GDS) doc/turia_seq_layout.png
+	$(RENDER_PYTHON) scripts/render_layout.py $(FLOW_GDS) doc/turia_seq_layout.png turia_seq 600 --no-text
 
 # whole-chip benches at typical, in parallel
 # Each bench runs in its own folder under build/whole, and its log is printed if it fails.

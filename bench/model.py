@@ -69,7 +69,7 @@ def run_model(folder, params_path):
     """Compile the model's 1 kHz testbench in Icarus and run it."""
     binary = os.path.join(folder, "tz_tb.vvp")
     sources = [os.path.join(ROOT, "model", "tz_tb.sv"), os.path.join(ROOT, "model", "turia_model.sv")]
-    compile_command = ["iverilog", "-g2012", "-s", "tz_tb", f'-DMODEL_PARAMS="{params_path}"', "-o", binary, *sources]
+    compile_command = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-s", "tz_tb", f'-DMODEL_PARAMS="{params_path}"', "-o", binary, *sources]
     print("model: compiling the model in Icarus", file=sys.stderr)
     for command in (compile_command, ["vvp", "-n", binary]):
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True)

@@ -51,7 +51,7 @@ def run_bench(folder, bench, params, plusargs, defines=()):
     """Compile one model testbench in Icarus and run it."""
     binary = os.path.join(folder, f"{bench}.vvp")
     sources = [os.path.join(ROOT, "model", f"{bench}.sv"), os.path.join(ROOT, "model", "turia_model.sv")]
-    commands = [["iverilog", "-g2012", "-s", bench, f'-DMODEL_PARAMS="{os.path.abspath(params)}"', *defines,
+    commands = [["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-s", bench, f'-DMODEL_PARAMS="{os.path.abspath(params)}"', *defines,
                  "-o", binary, *sources],
                 ["vvp", "-n", binary, *(f"+{key}={value}" for key, value in plusargs.items())]]
     for command in commands:

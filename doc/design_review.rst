@@ -136,3 +136,58 @@ The first circuit was swept over all 64 gain codes at tt, ss and ff, and two pro
      - erodes the loop margin and the bandwidth slightly; a supply rejection term at the input
      - Kept. The extracted netlist is what the chain benches simulate, so the extra Cc and Cf are counted in every row. The ring of the deep n-well is tied to avdd as the plan asks.
      - stab and bw benches on the extracted core in the whole sign-off run of commit 672ecf4: pm_tia at least 59.3 deg (ff) and bw at least 71.2 kHz (ss). The supply coupling is not simulated by any bench.
+
+Review of the model, the logic and the flow
+-------------------------------------------
+
+These cases were met while the real-number model, the sequencer's testbench and reset test, and its OpenROAD flow were built. The model figures come from the model bench at each corner, with the extracted core and every other block as a schematic. The logic figures come from Icarus with the kit's functional cell models, and the flow figures from the routed sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 16
+     - Model at the lowest setting. The model multiplies the string's own resistance by the converter gain, while the chain also carries the finite gain of the TIA loop, which is lowest when the string is smallest.
+     - limits the model's agreement at low gain
+     - None needed. The error stays well inside the model row, and the chain's own run is the reference.
+     - model bench (row model): the worst tz_err_db is always at coarse 0, fine 0, @MODEL_ERR@.
+   * - 17
+     - Model at large input. The string is nonlinear, and at the highest setting 100 nA gives 15% more output than the small-signal line, while the model's string is linear.
+     - the model reads about 1.2 dB low at 100 nA, highest setting; its linearity record shows only the converter's clip
+     - Kept as a limit of the model. The model is used for small-signal records and for the sequencer's testbench, and the transistor chip bench holds the large-signal rows (chip_high, settle).
+     - ``make model-linearity`` at tt: the model leaves 1% of its line only at its clip of 1.331 V (805 nA at the highest setting). doc/model-records.md.
+   * - 18
+     - Model noise. The model's noise is white and sized at 1 kHz, while the TIA's .noise falls from 0.25 pA/rtHz below 1 kHz to 0.15 pA/rtHz at 10 to 20 kHz.
+     - the model's noise is an estimate, low by about a fifth below 1 kHz and high by about a quarter above
+     - Kept, and said wherever the model's noise is used. The noise rows are held by the chain's own .noise bench.
+     - ``make model-noise`` at tt: 0.202, 0.196 and 0.200 pA/rtHz in the three bands against 0.254, 0.156 and 0.146 pA/rtHz from .noise. doc/model-records.md.
+   * - 19
+     - Output at ready in the model. ready follows unclamp by two clock edges, 2 us. With an interim converter pole of 300 kHz the model's output was 2.3% from settled at ready, while the transistor chip bench gives 0.0001% because the op-amp output is already settled behind the series gate.
+     - would fail seq_bench on a slow converter pole
+     - None in the sequencer. The model bench takes the pole from the converter with its 2 pF loads (650 kHz at tt), and the model settles the loads after unclamp with that pole, which is the conservative case.
+     - ``make seq-bench`` with model/turia_tt.params: failures 0, output at ready at most 0.0284% from settled over 33 wake-ups, ready 60.50 to 61.50 us after pd_n.
+   * - 20
+     - Clock gate, pd_n rising while clk is high. The AND passes a rising edge at the same moment as the release of sync_first's own clear, so in silicon the edge may be missed or leave sync_first metastable.
+     - costs at most the one edge that it gains
+     - None needed. en_bias, the second stage of the synchroniser, samples sync_first a full clock period later, and a missed edge only returns the wake-up to its timing with pd_n rising while clk is low. seq_bench checks both phases and pd_n pulses at six phases.
+     - ``make seq-bench``: ready 60.5 to 61.0 us after pd_n with clk high at the rise and 61.0 to 61.5 us with clk low, with the same order and counts between en_bias and ready. Every pd_n pulse of 0.1 to 1.5 us cleared ready at once and cost a full settle count.
+   * - 21
+     - Reset in RTL simulation. The RTL's asynchronous clears act on the edge of pd_n, so a testbench that holds pd_n at 0 from time 0 gives no edge and leaves every flop unknown, while the kit's cells and the silicon clear on the level.
+     - a reset test that starts from a known pd_n proves nothing
+     - The reset test starts pd_n unknown and drives it low, on the RTL and on a gate netlist synthesised from the same RTL, with the clock running, stopped low, stopped high and undriven.
+     - ``make seq-reset``: unknown_outputs 0 on the RTL and 0 on the gate netlist. The planted fault seq_ready_sync_clear (ready cleared only on a clock edge) fails seq_bench.
+   * - 22
+     - Flow and benches, input edges. The benches drove clk and pd_n with 5 ns ramps (3 ns from 20 to 80%), beyond the 1.5 ns that the kit's cells are characterised for, so the flow could not time the edges that the benches simulate.
+     - the timing would not hold for the simulated edges
+     - The benches now drive 1.5 ns ramps (0.9 ns from 20 to 80%), the flow times 1 ns edges, and the datasheet asks for edges of 1 ns or less.
+     - chip bench at ss with the new edges: wake 61.25 us, settle 8.2e-5 %, chip_high 125.7 dBohm; pd_stopped at ff: 22.67 nA. seq_flow: @FLOW_FIGURES@.
+   * - 23
+     - Flow, kept cells. Marking the clock gate and the six delay cells dont_touch after synthesis made the flow skip their supply connections (ODB-0383), so seven cells were left off VDD and VSS.
+     - an unpowered clock gate and clear chain in the routed block
+     - flow/keep_cells.tcl connects their supplies before it marks them, and the report script stops if any of them has changed type, net or supply pin.
+     - seq_flow: the clock gate and the delay cells come through with their cell types, nets and supply pins unchanged.

@@ -1,20 +1,12 @@
 // Model output noise record
 `timescale 1ns / 1ps
 
-`ifndef MODEL_PARAMS
-`define MODEL_PARAMS "model/turia_tt.params"
-`endif
-
 module noise_tb;
 
   parameter int SEED = 1;
 
-  real        iin;
-  logic [1:0] coarse;
-  logic [3:0] fine;
-  logic [3:0] dcoc;
-  logic       en_bias, en_tia, en_sdc, clamp;
-  real        outp, outn;
+  `include "harness.svh"
+
   int         file, samples, coarse_code, fine_code;
   real        interval_ns;
   string      output_name;
@@ -26,18 +18,7 @@ module noise_tb;
         || !$value$plusargs("samples=%d", samples) || !$value$plusargs("interval_ns=%g", interval_ns)
         || !$value$plusargs("output=%s", output_name))
       $fatal(1, "noise_tb: needs +coarse, +fine, +samples, +interval_ns and +output");
-    iin = 0.0;
-    coarse = coarse_code;
-    fine = fine_code;
-    dcoc = 4'd8;
-    {en_bias, en_tia, en_sdc, clamp} = 4'b0001;
-
-    // wake the model in the sequencer's order
-    #2000 en_bias = 1'b1;
-    #4000 en_tia = 1'b1;
-    #4000 en_sdc = 1'b1;
-    #100000 clamp = 1'b0;
-    #100000;
+    wake_at(coarse_code, fine_code);
 
     // record the output with no input
     file = $fopen(output_name, "w");

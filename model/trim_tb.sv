@@ -1,18 +1,10 @@
 // Model DCOC trim over drawn offsets
 `timescale 1ns / 1ps
 
-`ifndef MODEL_PARAMS
-`define MODEL_PARAMS "model/turia_tt.params"
-`endif
-
 module trim_tb;
 
-  real        iin;
-  logic [1:0] coarse;
-  logic [3:0] fine;
-  logic [3:0] dcoc;
-  logic       en_bias, en_tia, en_sdc, clamp;
-  real        outp, outn;
+  `include "harness.svh"
+
   int         offsets_file, file, fields, sample;
   real        offset;
   string      offsets_name, output_name;
@@ -26,13 +18,8 @@ module trim_tb;
     coarse = 2'd3;
     fine = 4'd15;
     dcoc = 4'd8;
-    {en_bias, en_tia, en_sdc, clamp} = 4'b0001;
 
-    // wake the model in the sequencer's order
-    #2000 en_bias = 1'b1;
-    #4000 en_tia = 1'b1;
-    #4000 en_sdc = 1'b1;
-    #100000 clamp = 1'b0;
+    wake_model();
 
     offsets_file = $fopen(offsets_name, "r");
     if (offsets_file == 0) $fatal(1, "trim_tb: cannot open %s", offsets_name);

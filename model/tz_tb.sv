@@ -1,12 +1,6 @@
 // Model transimpedance at 1 kHz
 `timescale 1ns / 1ps
 
-// Icarus cannot pass a parameter on to the model's string parameter, so the
-// parameter file comes in as a macro.
-`ifndef MODEL_PARAMS
-`define MODEL_PARAMS "model/turia_tt.params"
-`endif
-
 module tz_tb;
 
   parameter real AMPLITUDE_A = 10e-9;
@@ -14,12 +8,8 @@ module tz_tb;
 
   localparam real PI = 3.14159265358979;
 
-  real        iin;
-  logic [1:0] coarse;
-  logic [3:0] fine;
-  logic [3:0] dcoc;
-  logic       en_bias, en_tia, en_sdc, clamp;
-  real        outp, outn;
+  `include "harness.svh"
+
   int         file;
   string      name;
 
@@ -33,17 +23,9 @@ module tz_tb;
     coarse = 2'd0;
     fine = 4'd0;
     dcoc = 4'd8;
-    en_bias = 1'b0;
-    en_tia = 1'b0;
-    en_sdc = 1'b0;
-    clamp = 1'b1;
 
-    // wake the model in the sequencer's order
     $display("tz_tb: waking the model with %s", `MODEL_PARAMS);
-    #2000 en_bias = 1'b1;
-    #4000 en_tia = 1'b1;
-    #4000 en_sdc = 1'b1;
-    #100000 clamp = 1'b0;
+    wake_model();
 
     // record two periods at each setting after 1 ms of settling
     for (int setting = 0; setting < 8; setting++) begin

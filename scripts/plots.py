@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import datasheet_tables  # noqa: E402
 import measure  # noqa: E402
 
 import matplotlib  # noqa: E402
@@ -77,21 +79,8 @@ def noise(spec, out, label):
 
 
 def read_gain_table(path):
-    rows = need(path).read_text().split("\n")
-    values = {}
-    for line in rows[1:]:
-        if not line.strip():
-            continue
-        fields = line.split(",")
-        if len(fields) != 17:
-            raise PlotError(f"{path}: expected 17 fields in line {line!r}")
-        try:
-            values[int(fields[0])] = [float(field) for field in fields[1:]]
-        except ValueError as error:
-            raise PlotError(f"{path}: cannot read line {line!r}") from error
-    if sorted(values) != [0, 1, 2, 3]:
-        raise PlotError(f"{path}: expected coarse settings 0 to 3")
-    return np.array([values[coarse] for coarse in range(4)])
+    table = datasheet_tables.read_gain_table(path)
+    return np.array([table[coarse] for coarse in range(4)])
 
 
 def gain_code(spec, out, label):
@@ -142,7 +131,7 @@ def main(argv):
     try:
         for plot in (transimpedance, noise, gain_code, wake):
             plot(args.spec, args.out, label)
-    except (PlotError, measure.MeasureError) as error:
+    except (PlotError, measure.MeasureError, datasheet_tables.TableError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,4 +1,7 @@
-"""Generates doc/tia_core_layout.png from build/layout/tia_core.gds"""
+"""Generates doc/tia_core_layout.png from build/layout/tia_core.gds, and
+doc/turia_seq_layout.png from the flow's 6_final.gds. Usage:
+    render_layout.py GDS PNG TOP WIDTH [--no-text]
+"""
 
 import os
 import sys
@@ -19,26 +22,31 @@ LAYERS = [
     (70, 20, 0x40C0C0, 0x208080, 4),    # metal 3
     (89, 44, 0xFFD040, 0xC09000, 5),    # MIM
     (71, 20, 0xFFA040, 0xC06000, 4),    # metal 4
+    (72, 20, 0xC0C040, 0x808000, 5),    # metal 5
 ]
 
 
 def main(argv):
-    gds = argv[1] if len(argv) > 1 else "build/layout/tia_core.gds"
-    png = argv[2] if len(argv) > 2 else "doc/tia_core_layout.png"
+    options = [arg for arg in argv[1:] if arg.startswith("--")]
+    args = [arg for arg in argv[1:] if not arg.startswith("--")]
+    if len(args) != 4 or not args[3].isdigit() or set(options) - {"--no-text"}:
+        print("usage: render_layout.py GDS PNG TOP WIDTH [--no-text]", file=sys.stderr)
+        return 1
+    gds, png, top_name, width = args[0], args[1], args[2], int(args[3])
     if not os.path.isfile(gds):
-        print(f"render_layout: {gds} is missing; run make layout first", file=sys.stderr)
+        print(f"render_layout: {gds} is missing; build it first", file=sys.stderr)
         return 1
 
     print(f"render_layout: reading {gds}")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "false" if "--no-text" in options else "true")
     index = view.load_layout(gds, True)
     layout = view.cellview(index).layout()
     top = layout.top_cell()
-    if top is None or top.name != "tia_core":
-        print(f"render_layout: {gds} has no top cell tia_core", file=sys.stderr)
+    if top is None or top.name != top_name:
+        print(f"render_layout: {gds} has no top cell {top_name}", file=sys.stderr)
         return 1
 
     # show the drawn layers only, in a fixed order
@@ -54,7 +62,6 @@ def main(argv):
     view.max_hier()
     view.zoom_fit()
     box = top.dbbox()
-    width = 1600
     height = max(200, int(width * box.height() / box.width()))
     print(f"render_layout: {box.width():.1f} um x {box.height():.1f} um, {width} x {height} pixels")
     view.save_image(png, width, height)

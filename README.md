@@ -98,7 +98,7 @@ The build also needs ngspice, Yosys (with read_slang), Icarus Verilog 13, Magic,
 | flow | the OpenROAD-flow-scripts configuration, constraints and run script of the sequencer |
 | tb | the sequencer's testbench and reset test, and seq_sim.py, which compiles and runs them in Icarus for the benches seq_bench and seq_reset |
 | layout | tia_core.tcl, the Magic script that draws the TIA core |
-| scripts | verilog_to_spice.py, which turns the gate netlist into a SPICE subcircuit of kit cells, and render_layout.py, which draws the picture of the layout |
+| scripts | verilog_to_spice.py, which turns the gate netlist into a SPICE subcircuit of kit cells, render_layout.py, which draws the pictures of the two layouts, plots.py and datasheet_tables.py, which make the datasheet's plots and tables from one run |
 | bench | ngspice testbenches, their frames, and post.py and measure.py, which turn the written tables into figures; model.py and model_records.py drive the model bench and the records |
 | model | the real-number model turia_model.sv, its Icarus testbenches and the generated tt parameters |
 | signoff | turia.toml, the copy of the locked limits, tia_core.toml with its own limits, and pending |

@@ -4,7 +4,7 @@ The wake-up sequencer turia_seq is taken from rtl/turia_seq.sv to a routed and f
 
 ![turia_seq as routed](../turia_seq_layout.png)
 
-`make flow-png` renders the picture from build/flow/results/sky130hd/turia_seq/base/6_final.gds with flow/render_layout.py.
+`make flow-png` renders the picture from build/flow/results/sky130hd/turia_seq/base/6_final.gds with scripts/render_layout.py.
 
 ## Running it
 
