@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 
 .PHONY: all whole-chip test unit signoff layout layout-png flow flow-png chip review review-iin review-op \
 	review-dcoc review-pulse crossings seq-bench seq-reset model-params model-records model-linearity model-noise \
-	model-trim clean
+	model-trim datasheet clean
 
 all: whole-chip
 
@@ -85,6 +85,14 @@ build/whole/%.done: FORCE
 chip: whole-chip
 
 FORCE:
+
+# datasheet plots and tables from the spec/ folder of one whole sign-off run
+SPEC ?= build/signoff/turia/spec
+RUN ?= the sign-off run in $(SPEC)
+
+datasheet:
+	$(PYTHON) scripts/plots.py $(SPEC) --out doc/plots --label "$(RUN)"
+	$(PYTHON) scripts/datasheet_tables.py $(SPEC) --run "$(RUN)"
 
 # review runs, outside CI
 review: review-iin review-op review-dcoc review-pulse

@@ -115,7 +115,7 @@ The first circuit was swept over all 64 gain codes at tt, ss and ff, and two pro
      - Sequencer standby with the clock running: 683 nA from dvdd at ff against about 5 nA with the clock stopped. A clock gate enabled from the synchroniser deadlocks wake-up, and a latch-based gate cell still toggles its clock inverters.
      - erodes power-down, and a wrong gate breaks wake-up
      - A plain sky130_fd_sc_hd__and2_1 of clk and pd_n clocks every flop, so the gate is enabled by the pin itself and toggles no inner node while pd_n is low. Own row chip_standby: avdd, dvdd and vcm together with the clock running, at most 50 nA at ff. seq_bench drives pd_n rising with clk high and low and pulses at several clock phases.
-     - pd bench at ff (``signoff sim signoff/turia.toml pd --corner ff``, extracted core, schematic chain): seq_standby fell from 683 nA to 5.13 nA and chip_standby is 10.11 nA. chip bench at tt: wake 61.25 us, as before the gate.
+     - pd bench at ff in the whole sign-off run of commit e175c60 (extracted core, schematic chain): seq_standby fell from 683 nA to 5.12 nA and chip_standby is 10.11 nA. chip bench in the same run: wake 61.25 us at tt, ss and ff, as before the gate. seq_bench: failures 0, with pd_n rising at three phases with clk high and three with it low.
    * - 12
      - Crossings, slow process at 85 C and at 27 C with resistors and capacitors low. The sequencer draws 3.75 uA (ss_hot) and 3.0 uA (ss_rc_low) from dvdd in power-down, almost all of it between clock edges. The kit's pfet_01v8_hvt of W 0.42 um and L 0.5 um in each delay cell of the clear chain conducts about 0.59 uA at ss and 85 C with its gate at dvdd, where ngspice with model checks on rejects that bin (Pclm and Dsub negative).
      - a model fault, no row affected; it would block a standby row that counts dvdd at a slow corner
@@ -155,7 +155,7 @@ These cases were met while the real-number model, the sequencer's testbench and 
      - Model at the lowest setting. The model multiplies the string's own resistance by the converter gain, while the chain also carries the finite gain of the TIA loop, which is lowest when the string is smallest.
      - limits the model's agreement at low gain
      - None needed. The error stays well inside the model row, and the chain's own run is the reference.
-     - model bench (row model): the worst tz_err_db is always at coarse 0, fine 0, @MODEL_ERR@.
+     - model bench (row model): in the whole sign-off run of commit e175c60 the worst tz_err_db is at coarse 0, fine 0 at every corner: 0.105 dB (tt), 0.151 dB (ss) and 0.080 dB (ff), limit 0.5 dB.
    * - 17
      - Model at large input. The string is nonlinear, and at the highest setting 100 nA gives 15% more output than the small-signal line, while the model's string is linear.
      - the model reads about 1.2 dB low at 100 nA, highest setting; its linearity record shows only the converter's clip
@@ -185,7 +185,7 @@ These cases were met while the real-number model, the sequencer's testbench and 
      - Flow and benches, input edges. The benches drove clk and pd_n with 5 ns ramps (3 ns from 20 to 80%), beyond the 1.5 ns that the kit's cells are characterised for, so the flow could not time the edges that the benches simulate.
      - the timing would not hold for the simulated edges
      - The benches now drive 1.5 ns ramps (0.9 ns from 20 to 80%), the flow times 1 ns edges, and the datasheet asks for edges of 1 ns or less.
-     - chip bench at ss with the new edges: wake 61.25 us, settle 8.2e-5 %, chip_high 125.7 dBohm; pd_stopped at ff: 22.67 nA. seq_flow: @FLOW_FIGURES@.
+     - chip bench at ss with the new edges: wake 61.25 us, settle 8.2e-5 %, chip_high 125.7 dBohm; pd_stopped at ff: 22.67 nA. seq_flow in the whole sign-off run of commit e175c60: setup slack 995.9 ns (slow) and 998.9 ns (fast), hold slack 0.713 ns (slow) and 0.214 ns (fast), no router violation.
    * - 23
      - Flow, kept cells. Marking the clock gate and the six delay cells dont_touch after synthesis made the flow skip their supply connections (ODB-0383), so seven cells were left off VDD and VSS.
      - an unpowered clock gate and clear chain in the routed block

@@ -27,6 +27,13 @@ SOURCES = {
 }
 DEFAULT_SOURCE = "extracted core, schematic chain"
 
+# Corners of the benches that simulate none
+CORNER_TEXT = {
+    "seq_bench": "none (RTL)",
+    "seq_reset": "none (RTL and gates)",
+    "seq_flow": "slow and fast Liberty",
+}
+
 
 class TableError(Exception):
     pass
@@ -106,7 +113,11 @@ def characteristics(rows, values):
     for row in rows:
         name = row["name"]
         figures = values.get(name)
+        bench = row["figure"].split(".")[0]
         corners = ", ".join(row.get("corners", CORNERS))
+        if "samples" in row:
+            corners = f"tt, {row['samples']} mismatch samples"
+        corners = CORNER_TEXT.get(bench, corners)
         if not figures:
             lines.append(f"| {name} | {row.get('about', '')} | | | | {row.get('unit', '')} | "
                          f"{limit_text(row)} | {corners} | not measured in this run |")
@@ -117,7 +128,6 @@ def characteristics(rows, values):
             tt_text = number(max(typical) if worst_high else min(typical))
         else:
             tt_text = ""
-        bench = row["figure"].split(".")[0]
         lines.append(f"| {name} | {row.get('about', '')} | {number(least)} | {tt_text} | {number(greatest)} | "
                      f"{row.get('unit', '')} | {limit_text(row)} | {corners} | {SOURCES.get(bench, DEFAULT_SOURCE)} |")
     return lines

@@ -22,6 +22,7 @@ import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 SETTINGS = [(coarse, fine) for coarse in range(4) for fine in (0, 15)]
@@ -72,6 +73,8 @@ def noise(spec, out, label):
     axes.axhline(0.4, color="0.3", linestyle="--", linewidth=0.8, label="limit at 1 and 20 kHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (pA/rtHz)")
+    axes.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
     axes.set_title("highest setting, no DC input", fontsize=8)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)

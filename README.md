@@ -22,7 +22,7 @@ The transimpedance is twice the resistance of the string, because the converter 
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/turia.toml` (kind models), made by `.ci/run` on a clean clone of commit 672ecf4. In every chain bench the TIA core is simulated as extracted from its layout (capacitance only), and every other block, the sequencer's kit cells too, from its schematic with junction areas and estimated wire loads. The source column says so for each row. Each figure is the worst value over the corners that its row names: tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
+Every figure below comes from one whole `signoff run signoff/turia.toml` (kind models), made by `.ci/run` on a clean clone of commit e175c60, which ended SIGNOFF PASS with every row met and all three planted faults caught. doc/datasheet.md gives the min, typical and max of each row from the same run. In every chain bench the TIA core is simulated as extracted from its layout (capacitance only), and every other block, the sequencer's kit cells too, from its schematic with junction areas and estimated wire loads. The source column says so for each row. Each figure is the worst value over the corners that its row names: tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
 
 | row | figure | limit | worst value | corner | source |
 |---|---|---|---|---|---|
@@ -42,6 +42,12 @@ Every figure below comes from one whole `signoff run signoff/turia.toml` (kind m
 | cm_mismatch | the same under mismatch, 10 samples | at most 10 mV | 3.41 mV | tt | extracted core, schematic chain |
 | pm_tia | TIA loop margin, 8 settings | at least 50 deg | 59.3 deg | ff | extracted core, schematic chain |
 | pm_amp | gate driver, coarse servo, vtrip0 buffer and both converter op-amps, 8 settings each | at least 50 deg | 64.2 deg | ss | extracted core, schematic chain |
+| model | real-number model against a whole-chain AC run, 8 settings | at most 0.5 dB | 0.151 dB | ss | model against extracted core, schematic chain |
+| seq_bench | failures of the sequencer's self-checking testbench around the model | 0 | 0 | none | RTL and model |
+| seq_reset | unknown outputs after pd_n low, RTL and gate netlist | 0 | 0 and 0 | none | RTL and gate netlist |
+| seq_setup | setup slack of the routed sequencer, 5% derate | at least 0 ns | 995.9 ns | slow Liberty | routed sequencer |
+| seq_hold | hold slack of the routed sequencer, 5% derate | at least 0 ns | 0.214 ns | fast Liberty | routed sequencer |
+| seq_route | router violations | 0 | 0 | | routed sequencer |
 | ipd_clock_stopped | power-down current with the clock stopped first (own row) | at most 200 nA | 22.7 nA | ff | extracted core, schematic chain |
 | coarse_span | coarse 3 minus coarse 0 at fine 15, 1 kHz (own row) | at least 12 dB | 15.9 dB | ff | extracted core, schematic chain |
 | fine_step_min | smallest step between adjacent fine codes (own row) | at least 1 dB | 2.29 dB | tt | extracted core, schematic chain |
@@ -49,8 +55,8 @@ Every figure below comes from one whole `signoff run signoff/turia.toml` (kind m
 | offset_trim | offset after DCOC trim, 10 samples (stretch) | at most 5 mV | 3.28 mV | tt | extracted core, schematic chain |
 | offset_raw | offset at DCOC code 8, 10 samples (reported) |  | 0.27 to 6.19 mV | tt | extracted core, schematic chain |
 | dynamic_range | THD input over integrated noise (reported) |  | 100.7 to 103.3 dB | all | extracted core, schematic chain |
-| seq_standby | sequencer dvdd current in power-down, clock running (reported) |  | 683 nA | ff | extracted core, schematic chain |
-| model, seq_bench, seq_reset, seq_setup, seq_hold, seq_route | model agreement and sequencer logic checks | | not built yet | | |
+| chip_standby | avdd, dvdd and vcm current in power-down, clock running (own row) | at most 50 nA | 10.11 nA | ff | extracted core, schematic chain |
+| seq_standby | sequencer dvdd current in power-down, clock running (reported) |  | 5.12 nA | ff | extracted core, schematic chain |
 
 signoff labels these rows "met on the schematic" because the configuration still holds blocks that are not drawn. The coarse gain comes from a servo that sets the shift of the trip point (doc/notes/coarse-servo.md). At fine 0 the coarse span is only about 2 dB, because the string is in strong inversion there.
 
@@ -79,9 +85,10 @@ The short benches were also run once at five crossing corners outside CI, with e
 | `make seq-reset` | the sequencer's reset test in Icarus on the RTL and on a gate netlist synthesised from it, printing `unknown_outputs` for each |
 | `make model-params` | runs the model bench at tt and writes its parameters to model/turia_tt.params, which the sequencer's testbench reads |
 | `make model-records` | the records on the model, outside CI: linearity, a long noise spectrum and the DCOC trim over drawn offsets (see doc/model-records.md) |
+| `make datasheet SPEC=FOLDER RUN="NAME"` | redraws doc/plots and the generated tables of doc/datasheet.md from the spec/ folder of one whole sign-off run, naming that run on each |
 | `make unit` | the own tests alone |
 
-`.ci/run` installs the Python packages that the tests and benches import (numpy, pytest) and calls `make test`.
+`.ci/run` installs the Python packages that the tests and benches import (numpy, pytest) and calls `make test`. `make datasheet` also needs matplotlib, which CI does not run.
 
 ## Tools
 
@@ -103,6 +110,6 @@ The build also needs ngspice, Yosys (with read_slang), Icarus Verilog 13, Magic,
 | model | the real-number model turia_model.sv, its Icarus testbenches and the generated tt parameters |
 | signoff | turia.toml, the copy of the locked limits, tia_core.toml with its own limits, and pending |
 | tests | tests of the own measurement and netlist code, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc | the design review and the design notes |
+| doc | the datasheet with its plots in doc/plots, the design review, the model records and the design notes |
 
 The leaf blocks are listed as cells in `signoff/turia.toml`. The levels above them (`afe.spice`, `sdc.spice`, `turia.spice`) are included by the testbenches, and the sequencer netlist is built into `build/` by `make seq`.
