@@ -172,7 +172,7 @@ unit:
 
 signoff: seq build/seq_cells.spice layout
 	@echo "open items in signoff/pending:"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "  none listed"; fi
 	$(SIGNOFF) run signoff/tia_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
