@@ -132,13 +132,9 @@ SEQ_PARAMS ?= model/turia_tt.params
 
 seq-bench:
 	$(PYTHON) tb/seq_sim.py bench --params $(SEQ_PARAMS) --out build/seq_bench
-	@grep -h "^failures = " build/seq_bench/seq_bench.sim.log
 
 seq-reset:
 	$(PYTHON) tb/seq_sim.py reset --out build/seq_reset
-	@for netlist in rtl gates; do \
-		echo "$$netlist: $$(grep -h '^unknown_outputs = ' build/seq_reset/seq_reset_$$netlist.sim.log)"; \
-	done
 
 # model parameters at typical, for the sequencer's testbench
 MODEL_RUN := build/signoff/turia.sim.model/spec/model/tt

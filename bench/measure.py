@@ -50,6 +50,12 @@ def read_table(path):
     return table
 
 
+def load(folder, name):
+    """A table written in a run folder, and its path for messages."""
+    path = os.path.join(folder, name)
+    return read_table(path), path
+
+
 def column(table, name, path="table"):
     if name not in table:
         raise MeasureError(f"{path}: no column {name} (has {', '.join(table)})")

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, bandwidth_hz, clip_level, closed_loop_pole_hz, column, linear_slope, read_table,
+from measure import (MeasureError, bandwidth_hz, clip_level, closed_loop_pole_hz, column, linear_slope, load,
                      report, settle_time, tone, transimpedance_db, value_at)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -30,11 +30,6 @@ def environment(name):
     if not value:
         raise MeasureError(f"{name} is not set; run this bench through signoff")
     return value
-
-
-def load(folder, name):
-    path = os.path.join(folder, name)
-    return read_table(path), path
 
 
 # Simulations
@@ -65,18 +60,23 @@ def run_deck(folder, template, substitutions):
         raise MeasureError(f"{template} failed ({reason}), see {log_path}")
 
 
-def run_model(folder, params_path):
-    """Compile the model's 1 kHz testbench in Icarus and run it."""
-    binary = os.path.join(folder, "tz_tb.vvp")
-    sources = [os.path.join(ROOT, "model", "tz_tb.sv"), os.path.join(ROOT, "model", "turia_model.sv")]
-    compile_command = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-s", "tz_tb", f'-DMODEL_PARAMS="{params_path}"', "-o", binary, *sources]
-    print("model: compiling the model in Icarus", file=sys.stderr)
-    for command in (compile_command, ["vvp", "-n", binary]):
+def run_model_bench(folder, bench, params, plusargs=None, defines=()):
+    """Compile one model testbench of model/ in Icarus and run it; return what it printed."""
+    binary = os.path.join(folder, f"{bench}.vvp")
+    log_path = os.path.join(folder, f"{bench}.log")
+    sources = [os.path.join(ROOT, "model", f"{bench}.sv"), os.path.join(ROOT, "model", "turia_model.sv")]
+    commands = [["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-s", bench,
+                 f'-DMODEL_PARAMS="{os.path.abspath(params)}"', *defines, "-o", binary, *sources],
+                ["vvp", "-n", binary, *(f"+{key}={value}" for key, value in (plusargs or {}).items())]]
+    printed = ""
+    for command in commands:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        with open(os.path.join(folder, "tz_tb.log"), "a") as log:
+        printed += result.stdout + result.stderr
+        with open(log_path, "a") as log:
             log.write(result.stdout + result.stderr)
         if result.returncode != 0 or "error" in result.stderr.lower() or "FATAL" in result.stdout:
-            raise MeasureError(f"{command[0]} failed, see {os.path.join(folder, 'tz_tb.log')}")
+            raise MeasureError(f"{command[0]} failed for {bench}, see {log_path}")
+    return printed
 
 
 # Parameters of the TIA
@@ -231,7 +231,8 @@ def main():
     print(f"model: wrote {params_path}", file=sys.stderr)
 
     # run the model and, apart from it, the whole chain
-    run_model(folder, params_path)
+    print("model: running the model in Icarus", file=sys.stderr)
+    run_model_bench(folder, "tz_tb", params_path)
     run_deck(folder, "model_chain.sp", {})
 
     # compare at each setting

@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -11,6 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import MeasureError, amplitude_density, best_trim, column, line_departure, read_table
+from model import run_model_bench
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LINEARITY = {"highest": (3, 15, 2e-6), "lowest": (0, 0, 1e-3)}
@@ -48,17 +48,7 @@ def read_params(path):
 
 
 def run_bench(folder, bench, params, plusargs, defines=()):
-    """Compile one model testbench in Icarus and run it."""
-    binary = os.path.join(folder, f"{bench}.vvp")
-    sources = [os.path.join(ROOT, "model", f"{bench}.sv"), os.path.join(ROOT, "model", "turia_model.sv")]
-    commands = [["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-s", bench, f'-DMODEL_PARAMS="{os.path.abspath(params)}"', *defines,
-                 "-o", binary, *sources],
-                ["vvp", "-n", binary, *(f"+{key}={value}" for key, value in plusargs.items())]]
-    for command in commands:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        sys.stderr.write(result.stdout + result.stderr)
-        if result.returncode != 0 or "FATAL" in result.stdout or "error" in result.stderr.lower():
-            raise MeasureError(f"{command[0]} failed for {bench}")
+    sys.stderr.write(run_model_bench(folder, bench, params, plusargs, defines))
 
 
 def linearity(folder, params):

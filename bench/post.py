@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, bandwidth_hz, column, crossing_time, gain_table_steps,
-                     harmonic_distortion_dbc, integrated_noise, loop_gain, phase_margin_deg, read_table,
+                     harmonic_distortion_dbc, integrated_noise, load, loop_gain, phase_margin_deg,
                      report, transimpedance_db, value_at, window_mean)
 
 SETTINGS = [(coarse, fine) for coarse in range(4) for fine in (0, 15)]
@@ -26,11 +26,6 @@ def supply(name):
         return float(value)
     except ValueError:
         raise MeasureError(f"SIGNOFF_{name} = {value!r} is not a number") from None
-
-
-def load(folder, name):
-    path = os.path.join(folder, name)
-    return read_table(path), path
 
 
 def differential(table, path):
