@@ -85,6 +85,17 @@ def transimpedance_db(freq, response, target=1e3):
     return 20 * math.log10(magnitude)
 
 
+def supply_rejection_db(response, ripple=1.0):
+    """Supply ripple over the output it leaves, in dB, from a single-frequency AC run."""
+    response = np.atleast_1d(np.asarray(response))
+    if response.size != 1:
+        raise MeasureError(f"expected one frequency point, got {response.size}")
+    magnitude = abs(complex(response[0]))
+    if magnitude == 0:
+        raise MeasureError("the output carries no ripple at all, so the run did not reach it")
+    return 20 * math.log10(ripple / magnitude)
+
+
 def bandwidth_hz(freq, response, reference=1e3):
     """First frequency above the reference where the gain falls 3 dB under it."""
     freq = np.asarray(freq, dtype=float)

@@ -37,7 +37,7 @@ Vclamp clamp_source 0 {clamp_level}
 Rclamp clamp_source clamp 100
 
 * level shifter, converter and clamp with their bias
-Xbias avdd 0 ibias en_bias ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn bias
+Xbias avdd 0 ibias en_bias ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn ibp_reg bias
 Xdcoc avdd 0 en_sdc tia vrep dcoc0 dcoc1 dcoc2 dcoc3 sig_ls ref_ls ibn_dcoc dcoc
 Xsdc avdd 0 en_sdc sig_ls ref_ls vcm outp_i outn_i ibp_opp ibp_opn outp_i outn_i sdc
 Xclamp avdd 0 clamp outp_i outn_i vcm outp outn out_clamp

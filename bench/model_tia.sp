@@ -20,10 +20,15 @@ Ren_bias enable_source en_bias 100
 Ren_tia enable_source en_tia 100
 Ren_sdc enable_source en_sdc 100
 
-* TIA, gain control and their bias, with the level shifter as the load
-Xbias avdd 0 ibias en_bias ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn bias
-Xtia avdd 0 en_tia iin tia vrep vg servo iin tia_core
-Xgain avdd 0 en_tia iin tia vrep vg servo coarse0 coarse1 fine0 fine1 fine2 fine3
+* common-mode reference for the regulator, through 100 ohm
+Vvcm vcm_source 0 0.9
+Rvcm vcm_source vcm 100
+
+* TIA, gain control, their regulator and bias, with the level shifter as the load
+Xbias avdd 0 ibias en_bias ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn ibp_reg bias
+Xreg avdd 0 en_tia vcm ibp_reg vreg reg reg regulator
+Xtia vreg 0 en_tia iin tia vrep vg servo iin tia_core
+Xgain vreg 0 en_tia iin tia vrep vg servo coarse0 coarse1 fine0 fine1 fine2 fine3
 + ibp_gc ibn_gc drive drive trip trip gain_ctrl
 Xdcoc avdd 0 en_sdc tia vrep dcoc0 dcoc1 dcoc2 dcoc3 sig_ls ref_ls ibn_dcoc dcoc
 

@@ -36,7 +36,7 @@ Rclamp clamp_source clamp 100
 Coutp outp 0 2p
 Coutn outn 0 2p
 
-Xafe avdd 0 iin iin drive drive servo servo trip trip ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
+Xafe avdd 0 iin iin drive drive servo servo trip trip reg reg ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
 + en_bias en_tia en_sdc clamp outp_i outn_i outp_i outn_i outp outn afe
 
 .control

@@ -10,11 +10,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, bandwidth_hz, column, crossing_time, gain_table_steps,
                      harmonic_distortion_dbc, integrated_noise, load, loop_gain, phase_margin_deg,
-                     report, transimpedance_db, value_at, window_mean)
+                     report, supply_rejection_db, transimpedance_db, value_at, window_mean)
 
 SETTINGS = [(coarse, fine) for coarse in range(4) for fine in (0, 15)]
 THD_INPUT_RMS = 10e-6 / 2 / math.sqrt(2)
 VCM = 0.9
+LIT_LEVEL_MIN = 0.1
 
 
 def supply(name):
@@ -105,6 +106,7 @@ def stab(folder):
         report("pm_amp_deg", loop_margin(folder, "drv", tag, "v(drv_in)", "v(drv_fb)", "i(vprobe_drv)"))
         report("pm_amp_deg", loop_margin(folder, "servo", tag, "v(servo_in)", "v(servo_fb)", "i(vprobe_servo)"))
         report("pm_amp_deg", loop_margin(folder, "trip", tag, "v(trip_in)", "v(trip_fb)", "i(vprobe_trip)"))
+        report("pm_amp_deg", loop_margin(folder, "reg", tag, "v(reg_in)", "v(reg_fb)", "i(vprobe_reg)"))
         report("pm_amp_deg", loop_margin(folder, "opp", tag, "v(outp_i)", "v(outp_a)", "i(vprobe_p)"))
         report("pm_amp_deg", loop_margin(folder, "opn", tag, "v(outn_i)", "v(outn_a)", "i(vprobe_n)"))
 
@@ -114,6 +116,23 @@ def cm(folder):
         table, path = load(folder, f"cm_c{coarse}.dat")
         common = (column(table, "v(outp)", path)[0] + column(table, "v(outn)", path)[0]) / 2
         report("cm_err_mv", abs(common - VCM) * 1e3)
+
+
+def psrr(folder):
+    """Rejection of 1 V of avdd ripple at 1 kHz, dark and at the top of the linear range."""
+    for coarse, fine in SETTINGS:
+        tag = f"c{coarse}_f{fine}"
+        level_table, level_path = load(folder, f"psrr_{tag}_level.dat")
+        level = differential(level_table, level_path)[0]
+        if level < LIT_LEVEL_MIN:
+            raise MeasureError(f"{level_path}: the lit output is {level * 1e3:.1f} mV, "
+                               f"under {LIT_LEVEL_MIN * 1e3:.0f} mV, so the light did not reach the top of the range")
+        for case in ("dark", "lit"):
+            table, path = load(folder, f"psrr_{tag}_{case}.dat")
+            frequency = column(table, "frequency", path)
+            if len(frequency) != 1 or abs(frequency[0] - 1e3) > 1e-6:
+                raise MeasureError(f"{path}: expected one point at 1 kHz")
+            report("psrr_db", supply_rejection_db(differential(table, path)))
 
 
 def trim(folder):
@@ -204,7 +223,7 @@ def power(folder):
 
 
 BENCHES = {"tz": tz, "bw": bw, "gain_table": gain_table, "noise": noise, "thd": thd, "stab": stab,
-           "cm": cm, "trim": trim, "chip": chip, "chip_low": chip_low, "pd": pd, "pd_stopped": pd_stopped,
+           "cm": cm, "psrr": psrr, "trim": trim, "chip": chip, "chip_low": chip_low, "pd": pd, "pd_stopped": pd_stopped,
            "power": power}
 
 

@@ -3,7 +3,7 @@
 .include bench/afe_frame.spice
 .include spice/sdc.spice
 .include spice/afe.spice
-Xafe avdd 0 iin fb drv_in drv_fb servo_in servo_fb trip_in trip_fb ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
+Xafe avdd 0 iin fb drv_in drv_fb servo_in servo_fb trip_in trip_fb reg_in reg_fb ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
 + en_bias en_tia en_sdc clamp outp_a outn_a outp_i outn_i outp outn afe
 
 * loop probes, load side on the + node
@@ -15,6 +15,8 @@ Vprobe_servo servo_in servo_fb dc 0 ac 0
 Iprobe_servo 0 servo_in dc 0 ac 0
 Vprobe_trip trip_in trip_fb dc 0 ac 0
 Iprobe_trip 0 trip_in dc 0 ac 0
+Vprobe_reg reg_in reg_fb dc 0 ac 0
+Iprobe_reg 0 reg_in dc 0 ac 0
 Vprobe_p outp_i outp_a dc 0 ac 0
 Iprobe_p 0 outp_i dc 0 ac 0
 Vprobe_n outn_i outn_a dc 0 ac 0
@@ -83,6 +85,18 @@ foreach coarse 0 1 2 3
     set outfile = stab_trip_{$tag}_i.dat
     wrdata $outfile i(vprobe_trip)
     alter @iprobe_trip[acmag] = 0
+
+    * inject at the regulator's divider tap
+    alter @vprobe_reg[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_reg_{$tag}_v.dat
+    wrdata $outfile v(reg_in) v(reg_fb)
+    alter @vprobe_reg[acmag] = 0
+    alter @iprobe_reg[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_reg_{$tag}_i.dat
+    wrdata $outfile i(vprobe_reg)
+    alter @iprobe_reg[acmag] = 0
 
     * inject at the positive op-amp output
     alter @vprobe_p[acmag] = 1

@@ -1,13 +1,16 @@
 * Analog front end
-.subckt afe avdd vss iin fb drv_in drv_fb servo_in servo_fb trip_in trip_fb ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
+.subckt afe avdd vss iin fb drv_in drv_fb servo_in servo_fb trip_in trip_fb reg_in reg_fb ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
 + en_bias en_tia en_sdc clamp outp_a outn_a outp_i outn_i outp outn
 
 * bias currents
-Xbias avdd vss ibias en_bias ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn bias
+Xbias avdd vss ibias en_bias ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn ibp_reg bias
+
+* regulated rail for the TIA and its gain control
+Xreg avdd vss en_tia vcm ibp_reg vreg reg_in reg_fb regulator
 
 * TIA and its gain control
-Xtia avdd vss en_tia iin tia vrep vg servo_in fb tia_core
-Xgain avdd vss en_tia iin tia vrep vg servo_fb coarse0 coarse1 fine0 fine1 fine2 fine3
+Xtia vreg vss en_tia iin tia vrep vg servo_in fb tia_core
+Xgain vreg vss en_tia iin tia vrep vg servo_fb coarse0 coarse1 fine0 fine1 fine2 fine3
 + ibp_gc ibn_gc drv_in drv_fb trip_in trip_fb gain_ctrl
 
 * level shift and single-to-differential conversion

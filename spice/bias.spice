@@ -1,5 +1,5 @@
 * Bias current mirrors
-.subckt bias avdd vss ibias en ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn
+.subckt bias avdd vss ibias en ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn ibp_reg
 
 * make en_n
 xinv_p en_n en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, long L for leakage
@@ -33,11 +33,15 @@ xsource_opp ibp_opp pdiode psrc_opp avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=
 xhdr_opn psrc_opn en_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ header
 xsource_opn ibp_opn pdiode psrc_opn avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
 
+xhdr_reg psrc_reg en_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ header
+xsource_reg ibp_reg pdiode psrc_reg avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, the regulator's tail
+
 * output wire loads
 cwire_gc ibp_gc vss 40f $ wire load, route to gain_ctrl
 cwire_ngc ibn_gc vss 40f $ wire load, route to gain_ctrl
 cwire_dcoc ibn_dcoc vss 40f $ wire load, route to dcoc
 cwire_opp ibp_opp vss 40f $ wire load, route to the SDC op-amps
 cwire_opn ibp_opn vss 40f $ wire load, route to the SDC op-amps
+cwire_reg ibp_reg vss 40f $ wire load, route to the regulator
 
 .ends bias

@@ -3,7 +3,7 @@
 + dcoc0 dcoc1 dcoc2 dcoc3 outp outn ready
 
 * analog chain with its loops closed
-Xafe avdd vss iin iin drive drive servo servo trip trip ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
+Xafe avdd vss iin iin drive drive servo servo trip trip reg reg ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
 + en_bias en_tia en_sdc clamp outp_i outn_i outp_i outn_i outp outn afe
 
 * wake-up sequencer

@@ -386,3 +386,64 @@ def test_gain_table_bench_garbled_code_fails(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert figures == {}
     assert "unparsed" in err
+
+
+# Supply rejection
+
+def write_psrr(folder, dark, lit, level=0.4, settings=post.SETTINGS):
+    for coarse, fine in settings:
+        tag = f"c{coarse}_f{fine}"
+        write_table(folder / f"psrr_{tag}_level.dat", ["a", "v(outp,outn)"], [[1.8], [level]])
+        write_complex(folder / f"psrr_{tag}_dark.dat", np.array([1e3]), {"v(outp,outn)": np.array([dark])})
+        write_complex(folder / f"psrr_{tag}_lit.dat", np.array([1e3]), {"v(outp,outn)": np.array([lit])})
+
+
+def test_supply_rejection_known_answer():
+    assert measure.supply_rejection_db(np.array([0.01j])) == pytest.approx(40.0)
+    assert measure.supply_rejection_db(np.array([-0.02])) == pytest.approx(33.98, abs=0.01)
+    assert measure.supply_rejection_db(np.array([0.01]), ripple=0.5) == pytest.approx(33.98, abs=0.01)
+
+
+def test_supply_rejection_needs_one_nonzero_point():
+    with pytest.raises(measure.MeasureError):
+        measure.supply_rejection_db(np.array([0.01, 0.02]))
+    with pytest.raises(measure.MeasureError):
+        measure.supply_rejection_db(np.array([0.0]))
+
+
+def test_psrr_reports_dark_then_lit_for_every_setting(tmp_path, monkeypatch, capsys):
+    write_psrr(tmp_path, dark=0.01 - 0.005j, lit=-0.1)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "psrr")
+    assert status == 0
+    dark = 20 * math.log10(1 / abs(0.01 - 0.005j))
+    assert figures["psrr_db"] == [pytest.approx(dark, abs=0.01), pytest.approx(20.0)] * len(post.SETTINGS)
+
+
+def test_psrr_refuses_a_lit_run_that_stayed_dark(tmp_path, monkeypatch, capsys):
+    write_psrr(tmp_path, dark=0.01, lit=0.01, level=0.02)
+    status, _, err = run_post(monkeypatch, capsys, tmp_path, "psrr")
+    assert status == 1
+    assert "lit output" in err
+
+
+def test_psrr_missing_setting_fails(tmp_path, monkeypatch, capsys):
+    write_psrr(tmp_path, dark=0.01, lit=0.01, settings=post.SETTINGS[:-1])
+    status, _, err = run_post(monkeypatch, capsys, tmp_path, "psrr")
+    assert status == 1
+    assert "no such file" in err
+
+
+def test_psrr_garbled_table_fails(tmp_path, monkeypatch, capsys):
+    write_psrr(tmp_path, dark=0.01, lit=0.01)
+    (tmp_path / "psrr_c2_f15_lit.dat").write_text("frequency v(outp,outn) v(outp,outn)\n1e3 0.01 nan?\n")
+    status, _, err = run_post(monkeypatch, capsys, tmp_path, "psrr")
+    assert status == 1
+    assert "unparsed" in err
+
+
+def test_psrr_off_frequency_fails(tmp_path, monkeypatch, capsys):
+    write_psrr(tmp_path, dark=0.01, lit=0.01)
+    write_complex(tmp_path / "psrr_c0_f0_dark.dat", np.array([217.0]), {"v(outp,outn)": np.array([0.01])})
+    status, _, err = run_post(monkeypatch, capsys, tmp_path, "psrr")
+    assert status == 1
+    assert "1 kHz" in err
