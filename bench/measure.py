@@ -165,6 +165,28 @@ def gain_table_steps(table):
     return float(span), fine_step, coarse_step
 
 
+# DCOC range
+
+def dcoc_step_and_reach(outputs):
+    """Largest step between adjacent DCOC codes and how far the codes reach past zero.
+
+    outputs[code] is the differential output at each code. The reach is the
+    smaller distance from zero to the outputs of the two end codes, negative
+    when both end codes lie on the same side of zero.
+    """
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.ndim != 1 or len(outputs) < 2:
+        raise MeasureError(f"a DCOC range needs one output for each of at least two codes, got shape {outputs.shape}")
+    if not np.all(np.isfinite(outputs)):
+        raise MeasureError("a DCOC output is not finite")
+    step = float(np.max(np.abs(np.diff(outputs))))
+    first, last = outputs[0], outputs[-1]
+    reach = float(min(abs(first), abs(last)))
+    if first * last > 0:
+        reach = -reach
+    return step, reach
+
+
 # Time domain
 
 def harmonic_distortion_dbc(time, values, fundamental, periods=2, harmonics=9):

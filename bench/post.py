@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import (MeasureError, bandwidth_hz, column, crossing_time, gain_table_steps,
-                     harmonic_distortion_dbc, integrated_noise, load, loop_gain, phase_margin_deg,
+from measure import (MeasureError, bandwidth_hz, column, crossing_time, dcoc_step_and_reach,
+                     gain_table_steps, harmonic_distortion_dbc, integrated_noise, load, loop_gain, phase_margin_deg,
                      report, transimpedance_db, value_at, window_mean)
 
 SETTINGS = [(coarse, fine) for coarse in range(4) for fine in (0, 15)]
@@ -125,6 +125,29 @@ def trim(folder):
     report("offset_trim_mv", min(abs(offset) for offset in offsets))
 
 
+def dcoc_range(folder):
+    rows = []
+    for coarse in range(4):
+        row = []
+        for code in range(16):
+            table, path = load(folder, f"dcoc_c{coarse}_{code}.dat")
+            row.append(column(table, "v(outp,outn)", path)[0] * 1e3)
+        rows.append(row)
+
+    # keep every code's output beside the run for the notes
+    path = os.path.join(folder, "dcoc_range.csv")
+    with open(path, "w") as handle:
+        handle.write("coarse," + ",".join(f"code{code}" for code in range(16)) + "\n")
+        for coarse, row in enumerate(rows):
+            handle.write(f"{coarse}," + ",".join(f"{value:.2f}" for value in row) + "\n")
+    print(f"DCOC outputs in mV written to {path}", file=sys.stderr)
+
+    for row in rows:
+        step, reach = dcoc_step_and_reach(row)
+        report("dcoc_step_mv", step)
+        report("dcoc_reach_mv", reach)
+
+
 def wake_figures(table, path, threshold):
     time = column(table, "time", path)
     release = crossing_time(time, column(table, "v(pd_n)", path), threshold, rising=True)
@@ -204,8 +227,8 @@ def power(folder):
 
 
 BENCHES = {"tz": tz, "bw": bw, "gain_table": gain_table, "noise": noise, "thd": thd, "stab": stab,
-           "cm": cm, "trim": trim, "chip": chip, "chip_low": chip_low, "pd": pd, "pd_stopped": pd_stopped,
-           "power": power}
+           "cm": cm, "trim": trim, "dcoc_range": dcoc_range, "chip": chip, "chip_low": chip_low, "pd": pd,
+           "pd_stopped": pd_stopped, "power": power}
 
 
 def main(argv):

@@ -386,3 +386,90 @@ def test_gain_table_bench_garbled_code_fails(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert figures == {}
     assert "unparsed" in err
+
+
+# DCOC range
+
+def dcoc_line(offset, step):
+    return [offset - step * (code - 8) for code in range(16)]
+
+
+def test_dcoc_step_and_reach_of_a_line():
+    step, reach = measure.dcoc_step_and_reach(dcoc_line(-6.0, 3.0))
+    assert step == pytest.approx(3.0)
+    assert reach == pytest.approx(18.0)
+    step, reach = measure.dcoc_step_and_reach(dcoc_line(-12.0, 6.0))
+    assert step == pytest.approx(6.0)
+    assert reach == pytest.approx(36.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("code", [0, 7, 14])
+def test_dcoc_step_finds_the_largest_step_in_either_order(order, code):
+    outputs = dcoc_line(0.0, 2.0)
+    for later in range(code + 1, 16):
+        outputs[later] -= 1.5
+    step, _ = measure.dcoc_step_and_reach(outputs[::order])
+    assert step == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dcoc_reach_takes_the_nearer_end_in_either_order(order):
+    outputs = dcoc_line(5.0, 2.0)
+    _, reach = measure.dcoc_step_and_reach(outputs[::order])
+    assert reach == pytest.approx(9.0)
+    _, reach = measure.dcoc_step_and_reach([-value for value in outputs[::order]])
+    assert reach == pytest.approx(9.0)
+
+
+def test_dcoc_reach_is_negative_off_zero():
+    _, reach = measure.dcoc_step_and_reach(dcoc_line(30.0, 2.0))
+    assert reach == pytest.approx(-16.0)
+    _, reach = measure.dcoc_step_and_reach(dcoc_line(-30.0, 2.0))
+    assert reach == pytest.approx(-14.0)
+
+
+def test_dcoc_range_refuses_a_gap():
+    outputs = dcoc_line(0.0, 2.0)
+    outputs[3] = float("nan")
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.dcoc_step_and_reach(outputs)
+    with pytest.raises(measure.MeasureError, match="at least two"):
+        measure.dcoc_step_and_reach([1.0])
+
+
+def write_dcoc_tables(folder, rows):
+    for coarse, row in enumerate(rows):
+        for code, value in enumerate(row):
+            write_table(folder / f"dcoc_c{coarse}_{code}.dat", ["v(outp,outn)"], [[value * 1e-3]])
+
+
+def test_dcoc_range_bench(tmp_path, monkeypatch, capsys):
+    rows = [dcoc_line(-8.0, 3.0), dcoc_line(-4.0, 2.0), dcoc_line(0.0, 1.0), dcoc_line(1.0, 2.5)]
+    write_dcoc_tables(tmp_path, rows)
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "dcoc_range")
+    assert status == 0
+    assert figures == {"dcoc_step_mv": [pytest.approx(value, abs=1e-3) for value in (3.0, 2.0, 1.0, 2.5)],
+                       "dcoc_reach_mv": [pytest.approx(value, abs=1e-3) for value in (16.0, 12.0, 7.0, 16.5)]}
+    assert "dcoc_range.csv" in err
+    lines = (tmp_path / "dcoc_range.csv").read_text().splitlines()
+    assert len(lines) == 5
+    assert lines[1].split(",")[1] == "16.00"
+
+
+def test_dcoc_range_bench_missing_code_fails(tmp_path, monkeypatch, capsys):
+    write_dcoc_tables(tmp_path, [dcoc_line(0.0, 2.0)] * 4)
+    (tmp_path / "dcoc_c3_15.dat").unlink()
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "dcoc_range")
+    assert status == 1
+    assert figures == {}
+    assert "dcoc_c3_15.dat" in err
+
+
+def test_dcoc_range_bench_garbled_code_fails(tmp_path, monkeypatch, capsys):
+    write_dcoc_tables(tmp_path, [dcoc_line(0.0, 2.0)] * 4)
+    (tmp_path / "dcoc_c1_8.dat").write_text("v(outp,outn)\n-0.0o2\n")
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "dcoc_range")
+    assert status == 1
+    assert figures == {}
+    assert "unparsed" in err

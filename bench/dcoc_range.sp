@@ -1,0 +1,26 @@
+* DCOC step and range at every coarse setting
+.param coarse_code=0 fine_code=15 dcoc_code=8 idc=0
+.include bench/afe_frame.spice
+.include spice/sdc.spice
+.include spice/afe.spice
+Xafe avdd 0 iin iin drive drive servo servo trip trip ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
++ en_bias en_tia en_sdc clamp outp_i outn_i outp_i outn_i outp outn afe
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* step every code at each coarse setting
+foreach coarse 0 1 2 3
+  alterparam coarse_code = $coarse
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alterparam dcoc_code = $code
+    reset
+    op
+    set outfile = dcoc_c{$coarse}_{$code}.dat
+    wrdata $outfile v(outp,outn)
+  end
+end
+.endc
+.end
