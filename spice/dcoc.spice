@@ -32,7 +32,7 @@ xnand3_nb nand3 dcoc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.
 xhdr_diode src_diode en_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 units
 xhdr_sig src_sig en_n avdd avdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ 64 units, 14 mV at ss
 xhdr_base src_base en_n avdd avdd sky130_fd_pr__pfet_01v8 w=27.5 l=0.5 ad=7.975 as=7.975 pd=55.58 ps=55.58 $ 55 units
-xhdr_bit0 src_bit0 hdr0_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.56 l=0.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ 1.125 units, on the 5 nm grid
+xhdr_bit0 src_bit0 hdr0_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 unit, under 1.125 because W 0.55 to 1 at this L takes a bin with Pscbe2 < 0 at ss
 xhdr_bit1 src_bit1 hdr1_n avdd avdd sky130_fd_pr__pfet_01v8 w=1.125 l=0.5 ad=0.3263 as=0.3263 pd=2.83 ps=2.83 $ 2.25 units
 xhdr_bit2 src_bit2 hdr2_n avdd avdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ 4.5 units
 xhdr_bit3 src_bit3 hdr3_n avdd avdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 9 units, base plus bit3 is 64 units as on xhdr_sig
@@ -48,7 +48,7 @@ xpull ibn en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 xmir_diode ibn ibn src_diode avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 5 uA reference, 8 units
 xmir_sig sig_ls ibn src_sig avdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=64 ad=37.12 as=37.12 pd=293.12 ps=293.12 $ 40 uA, code 8 current
 xmir_base ref_ls ibn src_base avdd sky130_fd_pr__pfet_01v8_lvt w=110 l=4 nf=55 ad=31.9 as=31.9 pd=251.9 ps=251.9 $ 34.375 uA base, 55 units
-xmir_bit0 ref_ls ibn src_bit0 avdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=4 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ LSB 0.703 uA, about 1.6 mV of Vsg
+xmir_bit0 ref_ls ibn src_bit0 avdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=4 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ LSB 0.703 uA, 1.2 to 1.6 mV of Vsg
 xmir_bit1 ref_ls ibn src_bit1 avdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=4 nf=2 ad=1.305 as=1.305 pd=10.16 ps=10.16 $ 1.406 uA, fingers of the LSB
 xmir_bit2 ref_ls ibn src_bit2 avdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=4 ad=2.61 as=2.61 pd=20.32 ps=20.32 $ 2.813 uA, fingers of the LSB
 xmir_bit3 ref_ls ibn src_bit3 avdd sky130_fd_pr__pfet_01v8_lvt w=18 l=4 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22 $ 5.625 uA in 9 units, so that code 8 is 64 units as on xmir_sig
