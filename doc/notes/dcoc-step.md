@@ -36,7 +36,7 @@ Fine 15 is enough because with no input the string carries no current, so tia si
 | row | limit | corners |
 |---|---|---|
 | dcoc_step | at most 3.5 mV | tt, ss, ff |
-| dcoc_reach | at least 8.4 mV, four times the 2.1 mV sigma of the raw offset over 50 mismatch samples | tt, ss, ff |
+| dcoc_reach | at least 8.4 mV, four times the 2.1 mV sigma of the raw offset over 50 mismatch samples (design review of the plan, case 14) | tt, ss, ff |
 
 ## Results
 
@@ -104,7 +104,9 @@ These benches were run once on this DAC, before the change of the bit 0 header b
 | `signoff sim signoff/turia.toml cm tz --corner ss -j 2` | tz_high 125.9 dBohm, tz_low 66.26 dBohm, cm 2.342 to 2.468 mV, cm_mismatch at most 3.448 mV |
 | `signoff sim signoff/turia.toml cm tz --corner ff -j 2` | tz_high 124.0 dBohm, tz_low 69.22 dBohm, cm 3.108 to 3.214 mV, cm_mismatch at most 4.049 mV |
 
-The thd, bw, power, pd and whole-chip benches were not run on this DAC. dcoc_range was not run at the crossing corners.
+`make model-params` was rerun on the final DAC, so model/turia_tt.params now carries a DCOC step of -2.56 mV per code (fit over codes 5 to 11), against -6.78 mV before. Its model row at tt was met at 0.105 dB, and `make seq-bench` on the new parameters ended with failures = 0.
+
+The thd, bw, power, pd and whole-chip benches were not run on this DAC, and neither were the model bench at ss and ff or the trim records on the model. dcoc_range was not run at the crossing corners.
 
 ## Failures met
 

@@ -58,6 +58,8 @@ The largest error is at the lowest setting, where the model is 0.08 to 0.15 dB h
 
 Each corner's run takes about 3 minutes on one core, most of it in the 64 DC and AC runs of model_tia.sp.
 
+The offset, the DCOC step and the converter settling below come from `make model-params` on the finer DCOC DAC (LSB 0.703 uA, see the note DCOC step and range), which changed no other figure of this table.
+
 | figure at tt | value |
 |---|---|
 | string, lowest and highest setting | 1203 ohm and 0.8665 Mohm |
@@ -65,10 +67,10 @@ Each corner's run takes about 3 minutes on one core, most of it in the 64 DC and
 | TIA pole, highest setting | 92.1 kHz |
 | converter pole | 650 kHz |
 | input noise at 1 kHz, highest setting | 0.198 pA/rtHz |
-| offset at DCOC code 8, output common mode error | -0.80 mV, 2.54 mV |
-| DCOC step | -6.78 mV per code |
+| offset at DCOC code 8, output common mode error | -0.76 mV, 2.54 mV |
+| DCOC step | -2.56 mV per code |
 | converter clip | 1.331 V |
-| settling of bias, TIA and converter to 1% | 0.05, 16.8 and 1.35 us |
+| settling of bias, TIA and converter to 1% | 0.05, 16.8 and 1.33 us |
 | clamp time constant | 9.2 ns |
 
 ## Planted fault
@@ -87,7 +89,7 @@ The fault fails the fine_step_min row in the same signoff run, whose smallest st
 ## Limits of the model
 
 - The string is linear in the model. The transistors expand at large inputs: at the highest setting and tt, 100 nA gives 99.8 mV of tia - vrep in model_wake.sp, against 86.7 mV from the small-signal resistance, so the model reads 1.2 dB low there.
-- The DCOC step is one slope. On the transistors at tt the step is about 8.1 mV per code below code 8 and 6.0 mV above it.
+- The DCOC step is one slope. On the transistors at tt and coarse 3 the step is about 2.7 mV per code below code 8 and 2.4 mV above it (dcoc_range bench).
 - The noise is white and comes from the TIA alone.
 - The converter does not clip at the bottom of the sweep (v(outp, outn) is still linear at tia = 0 V), so swing_v is the top clip, and the model holds both sides to it.
 
