@@ -1,33 +1,34 @@
 * Trip difference of tia_core, stage 1 against the replica
 * The loop is closed (fb on iin) and only the 1 pF photodiode holds the input. A kit nfet of the
 * sink size, diode-connected, sets vload from a bench current, so each sink carries about that
-* current. vg sits at its fine 15 level at tt, vtrip0 (0.54 V) plus the 0.39 V of the gain_ctrl
-* diode.
+* current. vg sits at its fine 15 level at tt, vtrip0 (0.51 V) plus the 0.39 V of the gain_ctrl
+* diode. The core runs from the regulated rail of the chain, 12/7 of the 0.9 V vcm, and the enable
+* comes at the corner's supply as from the sequencer.
 
 * pick the sink currents of the corner
 * These are the loads that the servo sets in the chain at coarse 3 to 0 (review_op on the
-* schematic). They differ about three times between ss and ff, and a load above about 15 uA
-* drives iin below 0.4 V at ss, so the supply of the corner picks its own list.
+* schematic, with the regulated rail). They differ about three times between ss and ff, so the
+* supply of the corner picks its own list.
 .param slow = {vdd < 1.75 ? 1 : 0}
 .param fast = {vdd > 1.85 ? 1 : 0}
 .param typical = {1 - slow - fast}
-.param load3 = {slow * 3.6u + typical * 7.7u + fast * 13.5u}
-.param load2 = {slow * 8.1u + typical * 16.5u + fast * 27.7u}
-.param load1 = {slow * 11.1u + typical * 22.2u + fast * 36.9u}
-.param load0 = {slow * 13.2u + typical * 26.1u + fast * 43.2u}
+.param load3 = {slow * 1.8u + typical * 3.4u + fast * 5.6u}
+.param load2 = {slow * 4.5u + typical * 8.1u + fast * 12.9u}
+.param load1 = {slow * 6.3u + typical * 11.3u + fast * 17.8u}
+.param load0 = {slow * 7.6u + typical * 13.5u + fast * 21.2u}
 .param coarse_load = 3
 .param sink_current = {coarse_load == 3 ? load3 : coarse_load == 2 ? load2 : coarse_load == 1 ? load1 : load0}
 
-Vavdd avdd 0 {vdd}
+Vrail vreg 0 {0.9 * 12 / 7}
 Ven en_source 0 {vdd}
 Ren en_source en 1k
-Vvg vg_source 0 0.92
+Vvg vg_source 0 0.90
 Rvg vg_source vg 10k
-Iload avdd vload {sink_current}
+Iload vreg vload {sink_current}
 xdiode vload vload 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.6 as=8.6 pd=41.12 ps=61.72
 Cpd iin 0 1p
 
-Xdut avdd 0 en iin tia vrep vg vload iin tia_core
+Xdut vreg 0 en iin tia vrep vg vload iin tia_core
 
 .control
 set num_threads=1
