@@ -6,6 +6,9 @@
 Xafe avdd 0 iin iin drive drive servo servo trip trip ibias vcm coarse0 coarse1 fine0 fine1 fine2 fine3 dcoc0 dcoc1 dcoc2 dcoc3
 + en_bias en_tia en_sdc clamp outp_i outn_i outp_i outn_i outp outn afe
 
+* large-area photodiode, 19 pF beside the frame's 1 pF, switched in for the second run only
+Cpd_large iin 0 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -16,5 +19,11 @@ op
 noise v(outp,outn) Ipd dec 20 10 100k
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
+
+* repeat with 20 pF at iin
+alter cpd_large 19p
+noise v(outp,outn) Ipd dec 20 10 100k
+setplot noise3
+wrdata noise_20p.dat inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -78,6 +78,10 @@ def noise(folder):
     rms = integrated_noise(freq, density, 10, 20e3)
     report("dr_db", 20 * math.log10(THD_INPUT_RMS / rms))
 
+    table, path = load(folder, "noise_20p.dat")
+    density = column(table, "inoise_spectrum", path)
+    report("irn_20k_20p_pa", value_at(column(table, "frequency", path), density, 20e3) * 1e12)
+
 
 def thd(folder):
     table, path = load(folder, "thd.dat")
@@ -100,6 +104,9 @@ def stab(folder):
     for coarse, fine in SETTINGS:
         tag = f"c{coarse}_f{fine}"
         report("pm_tia_deg", loop_margin(folder, "tia", tag, "v(iin)", "v(fb)", "i(vprobe_tia)"))
+    for coarse, fine in SETTINGS:
+        tag = f"c{coarse}_f{fine}"
+        report("pm_tia_20p_deg", loop_margin(folder, "tia20p", tag, "v(iin)", "v(fb)", "i(vprobe_tia)"))
     for coarse, fine in SETTINGS:
         tag = f"c{coarse}_f{fine}"
         report("pm_amp_deg", loop_margin(folder, "drv", tag, "v(drv_in)", "v(drv_fb)", "i(vprobe_drv)"))

@@ -20,6 +20,9 @@ Iprobe_p 0 outp_i dc 0 ac 0
 Vprobe_n outn_i outn_a dc 0 ac 0
 Iprobe_n 0 outn_i dc 0 ac 0
 
+* large-area photodiode, 19 pF beside the frame's 1 pF, switched in for its own runs only
+Cpd_large iin 0 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -47,6 +50,20 @@ foreach coarse 0 1 2 3
     set outfile = stab_tia_{$tag}_i.dat
     wrdata $outfile i(vprobe_tia)
     alter @iprobe_tia[acmag] = 0
+
+    * repeat at the TIA input with 20 pF at iin
+    alter cpd_large 19p
+    alter @vprobe_tia[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_tia20p_{$tag}_v.dat
+    wrdata $outfile v(iin) v(fb)
+    alter @vprobe_tia[acmag] = 0
+    alter @iprobe_tia[acmag] = 1
+    ac dec 20 10 1g
+    set outfile = stab_tia20p_{$tag}_i.dat
+    wrdata $outfile i(vprobe_tia)
+    alter @iprobe_tia[acmag] = 0
+    alter cpd_large 0
 
     * inject at the gate-driver input
     alter @vprobe_drv[acmag] = 1

@@ -386,3 +386,104 @@ def test_gain_table_bench_garbled_code_fails(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert figures == {}
     assert "unparsed" in err
+
+
+# Loop margins and noise with the large photodiode
+
+STAB_LOOPS = {"tia": ("v(iin)", "v(fb)", "i(vprobe_tia)"), "tia20p": ("v(iin)", "v(fb)", "i(vprobe_tia)"),
+              "drv": ("v(drv_in)", "v(drv_fb)", "i(vprobe_drv)"),
+              "servo": ("v(servo_in)", "v(servo_fb)", "i(vprobe_servo)"),
+              "trip": ("v(trip_in)", "v(trip_fb)", "i(vprobe_trip)"),
+              "opp": ("v(outp_i)", "v(outp_a)", "i(vprobe_p)"), "opn": ("v(outn_i)", "v(outn_a)", "i(vprobe_n)")}
+
+
+def write_loop(folder, loop, tag, second_pole):
+    # a VCVS -A v_b behind 1 ohm into 1 Gohm, so the loop gain is A within 1e-9
+    freq = np.logspace(0, 9, 2001)
+    gain = 1e4 / ((1 + 1j * freq / 100) * (1 + 1j * freq / second_pole))
+    forward = 1 / (1 + gain + 1e-9)
+    node = 1 / (gain + 1 + 1e-9)
+    forward_name, driver_name, probe_name = STAB_LOOPS[loop]
+    write_complex(folder / f"stab_{loop}_{tag}_v.dat", freq, {forward_name: forward, driver_name: forward - 1})
+    write_complex(folder / f"stab_{loop}_{tag}_i.dat", freq, {probe_name: (gain + 1) * node})
+    crossing = freq[np.argmin(np.abs(np.abs(gain) - 1))]
+    return 180 - math.degrees(math.atan(crossing / 100) + math.atan(crossing / second_pole))
+
+
+def write_stab(folder, tia_poles, large_poles):
+    expected = {"tia": [], "tia20p": []}
+    for index, (coarse, fine) in enumerate(post.SETTINGS):
+        tag = f"c{coarse}_f{fine}"
+        expected["tia"].append(write_loop(folder, "tia", tag, tia_poles[index]))
+        expected["tia20p"].append(write_loop(folder, "tia20p", tag, large_poles[index]))
+        for loop in ("drv", "servo", "trip", "opp", "opn"):
+            write_loop(folder, loop, tag, 3e6)
+    return expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stab_reports_the_large_photodiode_margins_apart(tmp_path, monkeypatch, capsys, order):
+    small = [1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 7e6, 8e6][::order]
+    large = [2e5, 3e5, 4e5, 6e5, 8e5, 1e6, 1.5e6, 3e6][::order]
+    expected = write_stab(tmp_path, small, large)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "stab")
+    assert status == 0
+    assert figures["pm_tia_deg"] == [pytest.approx(value, abs=0.5) for value in expected["tia"]]
+    assert figures["pm_tia_20p_deg"] == [pytest.approx(value, abs=0.5) for value in expected["tia20p"]]
+    assert min(figures["pm_tia_20p_deg"]) < 40 < min(figures["pm_tia_deg"])
+    assert len(figures["pm_amp_deg"]) == 40
+
+
+def test_stab_missing_large_photodiode_run_fails(tmp_path, monkeypatch, capsys):
+    write_stab(tmp_path, [4e6] * 8, [1e6] * 8)
+    (tmp_path / "stab_tia20p_c2_f15_i.dat").unlink()
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "stab")
+    assert status == 1
+    assert "stab_tia20p_c2_f15_i.dat" in err
+    assert len(figures.get("pm_tia_20p_deg", [])) == 5
+
+
+def test_stab_garbled_large_photodiode_run_fails(tmp_path, monkeypatch, capsys):
+    write_stab(tmp_path, [4e6] * 8, [1e6] * 8)
+    (tmp_path / "stab_tia20p_c0_f0_v.dat").write_text("frequency v(iin) v(iin) v(fb) v(fb)\n1 2 x 3 4\n")
+    status, _, err = run_post(monkeypatch, capsys, tmp_path, "stab")
+    assert status == 1
+    assert "unparsed" in err
+
+
+def write_noise(folder, name, density_1k, density_20k):
+    freq = np.logspace(1, 5, 81)
+    # flat to 1 kHz, then a straight line in log frequency up to the 20 kHz value and beyond
+    slope = (density_20k - density_1k) / math.log10(20)
+    density = np.where(freq <= 1e3, density_1k, density_1k + slope * np.log10(freq / 1e3))
+    write_table(folder / name, ["frequency", "inoise_spectrum", "onoise_spectrum"],
+                [freq, density, density * 2e6])
+
+
+@pytest.mark.parametrize("small, large", [(0.2e-12, 0.35e-12), (0.35e-12, 0.2e-12)])
+def test_noise_takes_each_photodiode_from_its_own_run(tmp_path, monkeypatch, capsys, small, large):
+    write_noise(tmp_path, "noise.dat", 0.25e-12, small)
+    write_noise(tmp_path, "noise_20p.dat", 0.3e-12, large)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "noise")
+    assert status == 0
+    assert figures["irn_1k_pa"] == [pytest.approx(0.25, rel=1e-3)]
+    assert figures["irn_20k_pa"] == [pytest.approx(small * 1e12, rel=1e-3)]
+    assert figures["irn_20k_20p_pa"] == [pytest.approx(large * 1e12, rel=1e-3)]
+    assert len(figures["dr_db"]) == 1
+
+
+def test_noise_missing_large_photodiode_run_fails(tmp_path, monkeypatch, capsys):
+    write_noise(tmp_path, "noise.dat", 0.25e-12, 0.2e-12)
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "noise")
+    assert status == 1
+    assert "noise_20p.dat" in err
+    assert "irn_20k_20p_pa" not in figures
+
+
+def test_noise_large_photodiode_run_without_its_column_fails(tmp_path, monkeypatch, capsys):
+    write_noise(tmp_path, "noise.dat", 0.25e-12, 0.2e-12)
+    freq = np.logspace(1, 5, 81)
+    write_table(tmp_path / "noise_20p.dat", ["frequency", "onoise_spectrum"], [freq, np.full_like(freq, 1e-6)])
+    status, _, err = run_post(monkeypatch, capsys, tmp_path, "noise")
+    assert status == 1
+    assert "no column inoise_spectrum" in err
