@@ -23,7 +23,7 @@ wrdata noise.dat inoise_spectrum onoise_spectrum
 * repeat with 20 pF at iin
 alter cpd_large 19p
 noise v(outp,outn) Ipd dec 20 10 100k
-setplot noise3
+setplot previous
 wrdata noise_20p.dat inoise_spectrum onoise_spectrum
 .endc
 .end
