@@ -22,7 +22,7 @@ Ren_sdc enable_source en_sdc 100
 
 * TIA, gain control and their bias, with the level shifter as the load
 Xbias avdd 0 ibias en_bias ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn bias
-Xtia avdd 0 en_tia iin tia vrep vg servo iin tia_core
+Xtia avdd 0 en_tia iin tia vrep vg servo iin coarse1 tia_core
 Xgain avdd 0 en_tia iin tia vrep vg servo coarse0 coarse1 fine0 fine1 fine2 fine3
 + ibp_gc ibn_gc drive drive trip trip gain_ctrl
 Xdcoc avdd 0 en_sdc tia vrep dcoc0 dcoc1 dcoc2 dcoc3 sig_ls ref_ls ibn_dcoc dcoc

@@ -176,6 +176,7 @@ proc build {} {
     set y_vss -1.6
     set y_n_a -2.4
     set y_n_b -3.2
+    set y_cf -4.2
     set y_gate1 15.0
     set y_en 15.8
     set y_en_n_gate 16.6
@@ -185,6 +186,7 @@ proc build {} {
     set y_fb 18.0
     set y_n2 18.8
     set y_tia 19.6
+    set y_cfs 18.8
 
     # set the tracks of the upper row
     # The two drain tracks carry a different net in each stretch (vrep, n1, en_n, n2, tia).
@@ -217,6 +219,16 @@ proc build {} {
     sd xclamp 1 $y_vss
     gate xinv_n 0 0 $y_en
     gate xclamp 0 0 $y_en_n_gate
+
+    # place the Cf select inverter NMOS in a ring of its own on the left
+    set ring5_x2 [expr {$ring0_x1 - 1.5}]
+    set ring5_x1 [expr {$ring5_x2 - 1.4 - [width 0.5 1]}]
+    mos xinv_cf_n sky130_fd_pr__nfet_01v8 [expr {$ring5_x1 + 0.7 + [width 0.5 1] / 2}] 0 1 0.5 1
+    ptap_ring $ring5_x1 $n_ring_bottom $ring5_x2 [expr {[ypad xinv_cf_n] + 0.85}]
+    ring_tie $ring5_x1 $n_ring_bottom $y_vss
+    sd xinv_cf_n 0 $y_cf
+    sd xinv_cf_n 1 $y_vss
+    gate xinv_cf_n 0 0 $y_gate1
 
     # Stage 1, its diode load and the replica share one row of two-finger units in the
     # order A B C C B A, so that the three devices have one centroid and see the same
@@ -323,8 +335,19 @@ proc build {} {
     gate xnl3 0 3
     diode xnl3
 
-    set vss_x2 $ring3_x2
-    track $y_vss $ring0_x1 $vss_x2
+    # place the Cf switch in a ring of its own right of stage 3
+    set ring4_x1 [expr {$ring3_x2 + 1.5}]
+    mos xsw_cf sky130_fd_pr__nfet_01v8 [expr {$ring4_x1 + 0.7 + [width 0.5 2] / 2}] 0 4 0.5 2
+    set ring4_x2 [expr {[right xsw_cf] + 0.7}]
+    ptap_ring $ring4_x1 $n_ring_bottom $ring4_x2 [expr {[ypad xsw_cf] + 0.85}]
+    ring_tie $ring4_x1 $n_ring_bottom $y_vss
+    ring_tie $ring4_x2 $n_ring_bottom $y_vss
+    sd xsw_cf {0 2} $y_n_b
+    sd xsw_cf 1 $y_n_a
+    gate xsw_cf 0 1 $y_gate1
+
+    set vss_x2 $ring4_x2
+    track $y_vss $ring5_x1 $vss_x2
 
     # place the enable inverter PMOS and the headers of stage 1, its load and the replica
     set x -13.3
@@ -336,6 +359,15 @@ proc build {} {
     }
     set h1_x1 -14.0
     set h1_x2 [expr {[right xhdl1] + 0.7}]
+
+    # place the Cf select inverter PMOS in an avdd well of its own on the left
+    set h0_x2 [expr {$h1_x1 - 2.2}]
+    set h0_x1 [expr {$h0_x2 - 1.4 - [width 0.5 1]}]
+    mos xinv_cf_p sky130_fd_pr__pfet_01v8 [expr {$h0_x1 + 0.7 + [width 0.5 1] / 2}] $p_bottom 1 0.5 1
+    tied_nwell $h0_x1 $p_ring_bottom $h0_x2 [expr {[ypad xinv_cf_p] + 0.85}] $y_avdd
+    sd xinv_cf_p 0 $y_p_drain_b
+    sd xinv_cf_p 1 $y_avdd
+    gate xinv_cf_p 0 0 $y_p_n2
     tied_nwell $h1_x1 $p_ring_bottom $h1_x2 [expr {[ypad xhd1] + 0.85}] $y_avdd
     sd xinv_p 0 $y_p_drain_a
     sd xinv_p 1 $y_avdd
@@ -481,15 +513,15 @@ proc build {} {
     sky130::mcon_draw
     vline $x_dnwell_tap $y_avdd [expr {$dnwell_y1 + 0.8}]
     via1 $x_dnwell_tap $y_avdd
-    track $y_avdd [expr {$h1_x1 - 0.3}] [expr {$x_dnwell_tap + 0.3}]
+    track $y_avdd [expr {$h0_x1 - 0.3}] [expr {$x_dnwell_tap + 0.3}]
 
-    # place Cc and Cf
+    # place Cc, Cf and the switched Cf
     set cap_y1 22.0
     set x [expr {$dnwell_x2 + 3.0}]
-    # The generator clamps a side to 30 um unless wmax and lmax are raised with it (Cf).
-    foreach {name side} {xcc 28 xcf 31.6} {
+    # The generator clamps a side to 30 um unless wmax and lmax are raised with it (Cf, Cfs).
+    foreach {name w l} {xcc 28 28 xcf 63.2 31.6 xcfs 63.2 31.6} {
         box [um $x] [um $cap_y1] [um $x] [um $cap_y1]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side wmax $side lmax $side
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax $w lmax $l
         select cell $name
         set bounds [box values]
         move [expr {[grid $x] - [lindex $bounds 0]}]i [expr {[grid $cap_y1] - [lindex $bounds 1]}]i
@@ -501,12 +533,19 @@ proc build {} {
     }
     lassign [dict get $device xcc] cc_x1 cc_x2
     lassign [dict get $device xcf] cf_x1 cf_x2
+    lassign [dict get $device xcfs] cfs_x1 cfs_x2
 
     # take the plates down to their lines
     top_plate [expr {$cc_x1 + 6.0}] $y_n2 $cap_y1
     bottom_plate [expr {$cc_x1 + 2.0}] $y_tia $cap_y1
     top_plate [expr {$cf_x1 + 6.0}] $y_tia $cap_y1
     bottom_plate [expr {$cf_x1 + 2.0}] $y_fb $cap_y1
+    set x_fb_cf [expr {$cf_x2 - 6.0}]
+    bottom_plate $x_fb_cf $y_fb $cap_y1
+    set x_tia_cfs [expr {$cfs_x1 + 6.0}]
+    top_plate $x_tia_cfs $y_tia $cap_y1
+    set x_cfs_plate [expr {$cfs_x1 + 2.0}]
+    bottom_plate $x_cfs_plate $y_cfs $cap_y1
 
     # join en, en_n and the clamp's iin on the left
     set x_en [expr {$ring0_x1 + 0.9}]
@@ -522,6 +561,31 @@ proc build {} {
     trunk $x_en_n $y_n_b $y_en_n
     foreach y [list $y_n_b $y_en_n_gate $y_p_drain_a $y_en_n] { via2 $x_en_n $y }
     track $y_en_n [expr {$x_en_n - 0.3}] [expr {[gx xhd1 0] + 0.3}]
+
+    # join coarse1 and cf_wide of the Cf select inverter on the left
+    set x_cf_wide [expr {$h0_x1 - 1.4}]
+    set x_coarse1 [expr {$h0_x1 - 0.6}]
+    track $y_gate1 [expr {$x_coarse1 - 0.3}] [expr {[gx xinv_cf_n 0] + 0.3}]
+    track $y_p_n2 [expr {$x_coarse1 - 0.3}] [expr {[gx xinv_cf_p 0] + 0.3}]
+    riser $x_coarse1 $y_gate1 $y_p_n2
+    track $y_p_drain_b [expr {$x_cf_wide - 0.3}] [expr {[cx xinv_cf_p 0] + 0.3}]
+    riser $x_cf_wide $y_cf $y_p_drain_b
+
+    # run cf_wide under the lower row to the switch gate
+    set x_sw_gate [expr {$ring4_x2 + 0.8}]
+    track $y_cf [expr {$x_cf_wide - 0.3}] [expr {$x_sw_gate + 0.3}]
+    track $y_gate1 [expr {[gx xsw_cf 0] - 0.3}] [expr {$x_sw_gate + 0.3}]
+    riser $x_sw_gate $y_cf $y_gate1
+
+    # join the switch to fb and to the plate of the switched Cf
+    set x_fb_sw [expr {$ring4_x2 + 1.6}]
+    set x_cfs_sw [expr {$ring4_x2 + 2.4}]
+    track $y_n_b [expr {[cx xsw_cf 0] - 0.3}] [expr {$x_fb_sw + 0.3}]
+    riser $x_fb_sw $y_n_b $y_fb
+    track $y_fb [expr {$x_fb_cf - 0.3}] [expr {$x_fb_sw + 0.3}]
+    track $y_n_a [expr {[cx xsw_cf 1] - 0.3}] [expr {$x_cfs_sw + 0.3}]
+    riser $x_cfs_sw $y_n_a $y_cfs
+    track $y_cfs [expr {min($x_cfs_plate, $x_cfs_sw) - 0.3}] [expr {max($x_cfs_plate, $x_cfs_sw) + 0.3}]
 
     # join iin to the stage 1 gates
     set x_iin_p [expr {[gx xp1 2] + 0.8}]
@@ -573,7 +637,7 @@ proc build {} {
     track $y_n_a [expr {[cx xn3 0] - 0.3}] [expr {$x_tia_n + 0.3}]
     riser $x_tia_n $y_n_a $y_tia
     riser $x_tia_string $y_tia $y_s1
-    track $y_tia [expr {$x_tia_p - 0.3}] [expr {$x_tia_n + 0.3}]
+    track $y_tia [expr {$x_tia_p - 0.3}] [expr {max($x_tia_n, $x_tia_cfs) + 0.3}]
 
     # join fb to Cf
     riser $x_fb_string $y_fb $y_s1
@@ -589,6 +653,7 @@ proc build {} {
     pin vg metal2 [expr {[gx xs1 0] + 1.0}] $y_vg
     pin vload metal2 [expr {$vload_x1 + 0.5}] $y_gate1
     pin fb metal2 [expr {$x_fb_string + 1.0}] $y_fb
+    pin coarse1 metal2 [expr {$x_coarse1 + 1.0}] $y_gate1
 
     # check and write
     select top cell

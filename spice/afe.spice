@@ -6,7 +6,7 @@
 Xbias avdd vss ibias en_bias ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn bias
 
 * TIA and its gain control
-Xtia avdd vss en_tia iin tia vrep vg servo_in fb tia_core
+Xtia avdd vss en_tia iin tia vrep vg servo_in fb coarse1 tia_core
 Xgain avdd vss en_tia iin tia vrep vg servo_fb coarse0 coarse1 fine0 fine1 fine2 fine3
 + ibp_gc ibn_gc drv_in drv_fb trip_in trip_fb gain_ctrl
 
