@@ -6,4 +6,6 @@ That change referred the stage-2 NMOS flicker noise straight to the input, and t
 
 The TIA margin was 53 degrees at ss, coarse 0 and 1, fine 15, because the pole of R (Cin + Cf) sat close to the crossover. Cf went from 1 to 2 pF, which gives 62 degrees at ss.
 
+With 20 pF at iin the same pole fell to 32 to 35 degrees at coarse 0 and 1, fine 15. Cf is now 4 pF, and a switch adds another 4 pF at coarse 0 and 1 (the note TIA compensation for photodiodes of 1 to 20 pF).
+
 The figures come from the schematic, in TIA testbenches run outside CI with ideal bias sources.

@@ -6,15 +6,17 @@ The TIA core is drawn by layout/tia_core.tcl, a Magic script that places every d
 
 ## Floorplan
 
-The cell is 257.0 um by 57.4 um (14,750 um2). It holds two rows of transistors and, to the right of the upper row, the feedback string and both capacitors.
+The cell is 330.4 um by 58.4 um (19,290 um2). It holds two rows of transistors and, to the right of the upper row, the feedback string and the three capacitors.
 
 | region | contents, from left to right |
 |---|---|
-| lower row (NMOS) | enable inverter NMOS and input clamp, the stage 1 group (xn1, xnl1, xnr), the sink group (xla, xlb), stage 2 NMOS xn20 to xn23, stage 3 NMOS xn3 and the output diode xnl3 |
-| upper row (PMOS) | enable inverter PMOS with the headers of stage 1, its load and the replica in one avdd well, the three stage 1 PMOS wells (xpl1, xpr, xp1), the headers of stages 2 and 3 and the output diode in a second avdd well, the stage 2 chain, xp3 and xpl3 in their own wells |
-| right of the upper row | string xs1 to xs4 in its isolated p-well, Cc (28 um) and Cf (31.6 um) |
+| lower row (NMOS) | Cf select inverter NMOS, enable inverter NMOS and input clamp, the stage 1 group (xn1, xnl1, xnr), the sink group (xla, xlb), stage 2 NMOS xn20 to xn23, stage 3 NMOS xn3 and the output diode xnl3, the Cf switch xsw_cf |
+| upper row (PMOS) | Cf select inverter PMOS in an avdd well of its own, enable inverter PMOS with the headers of stage 1, its load and the replica in one avdd well, the three stage 1 PMOS wells (xpl1, xpr, xp1), the headers of stages 2 and 3 and the output diode in a second avdd well, the stage 2 chain, xp3 and xpl3 in their own wells |
+| right of the upper row | string xs1 to xs4 in its isolated p-well, Cc (28 by 28 um), Cf and the switched Cf xcfs (63.2 by 31.6 um each) |
 
 Every device has its gate contacts on top, so every source and drain leaves downwards. Sources and drains go down on metal1 to horizontal metal2 tracks below the row, and gates go up to metal2 tracks above it. Vertical metal3 lines join the tracks of the two rows, and metal4 reaches the MIM top plates. Each group sits in its own ring of taps (p taps to vss, n taps to the well's net) with metal1 on both sides.
+
+The select inverter sits at the left end, next to the other control inputs, and its output cf_wide runs on a metal2 track under the lower row to the switch at the right end. cf_wide is static, so the track only adds about 11 fF to vrep and 20 fF to vss. fb reaches the switch from the right end of the Cf bottom plate, because the metal2 tracks between the rows are taken further left.
 
 ## Matching
 
@@ -45,10 +47,11 @@ Every port is a label on metal2 in the top cell.
 | vg | string gate track |
 | vload | sink gate track |
 | fb | line from the string end to Cf |
+| coarse1 | select inverter gate track, left end |
 
 ## Checks
 
-`signoff run signoff/tia_core.toml` gives SIGNOFF PASS on this layout: no DRC error in Magic's full rules or in the kit's KLayout deck (antenna and density rules are not run), an LVS match in netgen, and the planted fault (a missing via on a replica drain) caught by LVS. The extracted netlist carries 950 fF of wiring capacitance in all. On the input side the largest loads are 51 fF from iin to vss and 48 fF from fb to avdd (the string's well), against the 20 fF estimate of the schematic. Magic also reports the metal4 over metal3 overlap of each MIM as wiring beside the device, 88 fF across Cc and 91 fF across Cf, about 5% of each capacitor.
+`signoff run signoff/tia_core.toml` gives SIGNOFF PASS on this layout: no DRC error in Magic's full rules or in the kit's KLayout deck (antenna and density rules are not run), an LVS match in netgen, and the planted fault (a missing via on a replica drain) caught by LVS. The extracted netlist carries 950 fF of wiring capacitance in all (1,309 fF with the switched Cf, most of it the MIM overlap below). On the input side the largest loads are 51 fF from iin to vss and 48 fF from fb to avdd (the string's well), against the 20 fF estimate of the schematic. Magic also reports the metal4 over metal3 overlap of each MIM as wiring beside the device, 88 fF across Cc, 177 fF across Cf and 173 fF across xcfs, about 5% of each capacitor.
 
 The trip difference row (bench tia_offset, |iin - vrep| with the loop closed, limit 10 mV) sets each sink to the load that the servo gives in the chain at that coarse setting and corner, through a diode of the sink size. It gives these values in mV.
 
@@ -72,6 +75,6 @@ The schematic and the layout agree at tt and differ at ss and ff, although the e
 | LVS refused the schematic | the estimated wire loads cw_iin, cw_tia, cw_vrep and cw_vg are ideal capacitors | removed from spice/tia_core.spice, the extraction supplies the wiring |
 | Magic could not write a cell "(UNNAMED)" | the empty startup cell was still loaded when every cell was saved | the script deletes it after loading tia_core |
 
-Two traps are avoided in the script. The MIM generator clamps a side to 30 um, so Cf is placed with its wmax and lmax raised to 31.6 um. LVS drops a shorted dummy only when its gate is tied as well, so every dummy gate goes to the ring.
+Two traps are avoided in the script. The MIM generator clamps a side to 30 um, so Cf and xcfs are placed with wmax and lmax raised to their sides. LVS drops a shorted dummy only when its gate is tied as well, so every dummy gate goes to the ring.
 
-The figures come from extracted layout and schematic runs of `signoff run signoff/tia_core.toml` and `signoff sim signoff/tia_core.toml tia_offset --schematic` on this tree.
+The figures come from extracted layout and schematic runs of `signoff run signoff/tia_core.toml` and `signoff sim signoff/tia_core.toml tia_offset --schematic` on the tree before the switched Cf. On the layout with the switched Cf, `signoff sim signoff/tia_core.toml tia_offset --corner tt,ss,ff` gives the same layout values to 0.01 mV, and the wiring figures come from `signoff extract signoff/tia_core.toml tia_core`. `signoff run signoff/tia_core.toml` was not rerun whole on it.
