@@ -9,7 +9,7 @@ Xbias avdd vss ibias en_bias ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn ibp_reg bias
 Xreg avdd vss en_tia vcm ibp_reg vreg reg_in reg_fb regulator
 
 * TIA and its gain control
-Xtia vreg vss en_tia iin tia vrep vg servo_in fb tia_core
+Xtia vreg vss en_tia iin tia vrep vg servo_in fb coarse1 tia_core
 Xgain vreg vss en_tia iin tia vrep vg servo_fb coarse0 coarse1 fine0 fine1 fine2 fine3
 + ibp_gc ibn_gc drv_in drv_fb trip_in trip_fb gain_ctrl
 
