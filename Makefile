@@ -7,7 +7,7 @@ CONFIG := signoff/turia.toml
 export TMPDIR := /tmp
 
 .PHONY: all whole-chip test unit signoff layout layout-png flow flow-png chip review review-iin review-op \
-	review-dcoc review-pulse crossings seq-bench seq-reset model-params model-records model-linearity model-noise \
+	review-dcoc review-pulse cell-models crossings seq-bench seq-reset model-params model-records model-linearity model-noise \
 	model-trim datasheet clean
 
 all: whole-chip
@@ -115,6 +115,10 @@ review-dcoc:
 
 review-pulse: seq build/seq_cells.spice
 	$(SIGNOFF) sim $(CONFIG) review_pulse --corner tt
+
+# every kit cell of the sequencer in plain ngspice with the model checks on, outside CI
+cell-models: seq
+	$(PYTHON) scripts/cell_models.py build/turia_seq.v --out build/cell_models
 
 # short benches at the crossing corners, outside CI
 CROSSINGS := ss_hot ff_cold_low ff_hot_low ff_rc_high ss_rc_low

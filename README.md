@@ -82,6 +82,7 @@ The short benches were also run once at five crossing corners outside CI, with e
 | `make review` | the review runs of the design review, outside CI (DC sweep of the input, operating points at ss, follower slope, short pd_n pulse) |
 | `make crossings` | the short benches at the five crossing corners of bench/crossings.toml, outside CI; signoff prints each row against its limit, and each corner leaves its table in build/crossings/CORNER/spec/table.md (see doc/crossings.md) |
 | `make seq-bench` | the sequencer's self-checking testbench around the real-number model in Icarus, printing `failures`; `SEQ_PARAMS=FILE` selects the model's parameter file (default model/turia_tt.params) |
+| `make cell-models` | runs every kit cell of the sequencer's gate netlist in plain ngspice with the model checks on, at tt, ss (-20 C and 85 C) and ff, outside CI, and fails on any cell whose model is rejected (doc/notes/seq-delay-cells.md) |
 | `make seq-reset` | the sequencer's reset test in Icarus on the RTL and on a gate netlist synthesised from it, printing `unknown_outputs` for each |
 | `make model-params` | runs the model bench at tt and writes its parameters to model/turia_tt.params, which the sequencer's testbench reads |
 | `make model-records` | the records on the model, outside CI: linearity, a long noise spectrum and the DCOC trim over drawn offsets (see doc/model-records.md) |
@@ -105,7 +106,7 @@ The build also needs ngspice, Yosys (with read_slang), Icarus Verilog 13, Magic,
 | flow | the OpenROAD-flow-scripts configuration, constraints and run script of the sequencer |
 | tb | the sequencer's testbench and reset test, and seq_sim.py, which compiles and runs them in Icarus for the benches seq_bench and seq_reset |
 | layout | tia_core.tcl, the Magic script that draws the TIA core |
-| scripts | verilog_to_spice.py, which turns the gate netlist into a SPICE subcircuit of kit cells, render_layout.py, which draws the pictures of the two layouts, plots.py and datasheet_tables.py, which make the datasheet's plots and tables from one run |
+| scripts | verilog_to_spice.py, which turns the gate netlist into a SPICE subcircuit of kit cells, cell_models.py, which checks the kit cells' models at every corner, render_layout.py, which draws the pictures of the two layouts, plots.py and datasheet_tables.py, which make the datasheet's plots and tables from one run |
 | bench | ngspice testbenches, their frames, and post.py and measure.py, which turn the written tables into figures; model.py and model_records.py drive the model bench and the records |
 | model | the real-number model turia_model.sv, its Icarus testbenches and the generated tt parameters |
 | signoff | turia.toml, the copy of the locked limits, tia_core.toml with its own limits, and pending |
