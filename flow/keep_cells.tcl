@@ -1,24 +1,24 @@
 # Keep the clock gate and delay chain
 
-# The RTL instantiates these seven cells by hand. They and the chain nets are
+# The RTL instantiates these ten cells by hand. They and the chain nets are
 # marked dont_touch so that no repair step resizes, buffers or removes them.
 # The mark is stored in the database and holds for every later step.
 set keep_instances {
   clock_gate
-  delay_sdc_first delay_sdc_second
-  delay_tia_first delay_tia_second
-  delay_bias_first delay_bias_second
+  delay_sdc_first delay_sdc_second delay_sdc_third
+  delay_tia_first delay_tia_second delay_tia_third
+  delay_bias_first delay_bias_second delay_bias_third
 }
 set keep_nets {
   pd_n
-  delay_sdc_n clear_sdc_n
-  delay_tia_n clear_tia_n
-  delay_bias_n clear_bias_n
+  delay_sdc_first_n delay_sdc_second_n clear_sdc_n
+  delay_tia_first_n delay_tia_second_n clear_tia_n
+  delay_bias_first_n delay_bias_second_n clear_bias_n
 }
 
 # Connect their supplies first
 # global_connect skips a dont_touch cell (ODB-0383), and the later steps would
-# leave these seven cells off VDD and VSS.
+# leave these ten cells off VDD and VSS.
 foreach name $keep_instances {
   if { [get_cells $name] == "" } {
     error "keep_cells: no instance $name in the netlist"

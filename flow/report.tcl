@@ -20,13 +20,16 @@ read_spef $::env(TURIA_SPEF)
 # Each cell must keep its master, its nets and its supplies from the netlist.
 set block [ord::get_db_block]
 set kept {
-  clock_gate        sky130_fd_sc_hd__and2_1       {A clk B pd_n X gated_clk}
-  delay_sdc_first   sky130_fd_sc_hd__dlygate4sd3_1 {A pd_n X delay_sdc_n}
-  delay_sdc_second  sky130_fd_sc_hd__dlygate4sd3_1 {A delay_sdc_n X clear_sdc_n}
-  delay_tia_first   sky130_fd_sc_hd__dlygate4sd3_1 {A clear_sdc_n X delay_tia_n}
-  delay_tia_second  sky130_fd_sc_hd__dlygate4sd3_1 {A delay_tia_n X clear_tia_n}
-  delay_bias_first  sky130_fd_sc_hd__dlygate4sd3_1 {A clear_tia_n X delay_bias_n}
-  delay_bias_second sky130_fd_sc_hd__dlygate4sd3_1 {A delay_bias_n X clear_bias_n}
+  clock_gate        sky130_fd_sc_hd__and2_1         {A clk B pd_n X gated_clk}
+  delay_sdc_first   sky130_fd_sc_hd__dlymetal6s6s_1 {A pd_n X delay_sdc_first_n}
+  delay_sdc_second  sky130_fd_sc_hd__dlymetal6s6s_1 {A delay_sdc_first_n X delay_sdc_second_n}
+  delay_sdc_third   sky130_fd_sc_hd__dlymetal6s6s_1 {A delay_sdc_second_n X clear_sdc_n}
+  delay_tia_first   sky130_fd_sc_hd__dlymetal6s6s_1 {A clear_sdc_n X delay_tia_first_n}
+  delay_tia_second  sky130_fd_sc_hd__dlymetal6s6s_1 {A delay_tia_first_n X delay_tia_second_n}
+  delay_tia_third   sky130_fd_sc_hd__dlymetal6s6s_1 {A delay_tia_second_n X clear_tia_n}
+  delay_bias_first  sky130_fd_sc_hd__dlymetal6s6s_1 {A clear_tia_n X delay_bias_first_n}
+  delay_bias_second sky130_fd_sc_hd__dlymetal6s6s_1 {A delay_bias_first_n X delay_bias_second_n}
+  delay_bias_third  sky130_fd_sc_hd__dlymetal6s6s_1 {A delay_bias_second_n X clear_bias_n}
 }
 set supplies {VPWR VDD VPB VDD VGND VSS VNB VSS}
 set faults 0

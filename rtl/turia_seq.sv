@@ -19,24 +19,32 @@ module turia_seq (
   logic       gated_clk;
   logic       sync_first;
   logic [5:0] count;
-  logic       delay_sdc_n;
-  logic       delay_tia_n;
-  logic       delay_bias_n;
+  logic       delay_sdc_first_n;
+  logic       delay_sdc_second_n;
+  logic       delay_tia_first_n;
+  logic       delay_tia_second_n;
+  logic       delay_bias_first_n;
+  logic       delay_bias_second_n;
   logic       clear_sdc_n;
   logic       clear_tia_n;
   logic       clear_bias_n;
 
   // Stagger the enable clears behind the pin
-  // These delay cells clear the enables with no clock running, a few ns after
-  // clamp rises, in the order en_sdc, en_tia, en_bias. Two cells per step keep
-  // en_sdc behind clamp at the slow corner. Keep them through synthesis and
-  // place-and-route.
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_sdc_first   (.A(pd_n),         .X(delay_sdc_n));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_sdc_second  (.A(delay_sdc_n),  .X(clear_sdc_n));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_tia_first   (.A(clear_sdc_n),  .X(delay_tia_n));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_tia_second  (.A(delay_tia_n),  .X(clear_tia_n));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_bias_first  (.A(clear_tia_n),  .X(delay_bias_n));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_bias_second (.A(delay_bias_n), .X(clear_bias_n));
+  // These delay cells clear the enables with no clock running, a few tenths of
+  // a ns apart after clamp rises, in the order en_sdc, en_tia, en_bias. Three
+  // cells per step keep en_sdc behind clamp at the slow corner. dlymetal6s6s_1
+  // is used because every one of its devices has a valid model at tt, ss and ff,
+  // which dlygate4sd3_1 (pfet_01v8_hvt of L 0.5 um) lacks at ss. Keep them
+  // through synthesis and place-and-route.
+  (* keep *) sky130_fd_sc_hd__dlymetal6s6s_1 delay_sdc_first   (.A(pd_n),                .X(delay_sdc_first_n));
+  (* keep *) sky130_fd_sc_hd__dlymetal6s6s_1 delay_sdc_second  (.A(delay_sdc_first_n),   .X(delay_sdc_second_n));
+  (* keep *) sky130_fd_sc_hd__dlymetal6s6s_1 delay_sdc_third   (.A(delay_sdc_second_n),  .X(clear_sdc_n));
+  (* keep *) sky130_fd_sc_hd__dlymetal6s6s_1 delay_tia_first   (.A(clear_sdc_n),         .X(delay_tia_first_n));
+  (* keep *) sky130_fd_sc_hd__dlymetal6s6s_1 delay_tia_second  (.A(delay_tia_first_n),   .X(delay_tia_second_n));
+  (* keep *) sky130_fd_sc_hd__dlymetal6s6s_1 delay_tia_third   (.A(delay_tia_second_n),  .X(clear_tia_n));
+  (* keep *) sky130_fd_sc_hd__dlymetal6s6s_1 delay_bias_first  (.A(clear_tia_n),         .X(delay_bias_first_n));
+  (* keep *) sky130_fd_sc_hd__dlymetal6s6s_1 delay_bias_second (.A(delay_bias_first_n),  .X(delay_bias_second_n));
+  (* keep *) sky130_fd_sc_hd__dlymetal6s6s_1 delay_bias_third  (.A(delay_bias_second_n), .X(clear_bias_n));
 
   // Gate the clock from the pin
   // pd_n itself enables the gate. An enable from the synchroniser would stop the

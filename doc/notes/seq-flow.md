@@ -20,16 +20,16 @@ You need OpenROAD and Yosys on the path, `FLOW_HOME` set to the flow folder of O
 
 The violation count is read from the database and must equal the router's own metric (detailedroute__route__drc_errors), or the script stops. The script also stops when a step of the flow fails, a report is missing, a slack cannot be read or is infinite, or the parasitics do not match the design. flow/figures.py does the reading, and tests/test_flow_figures.py tests it.
 
-Before the timing, the report checks that the clock gate and the six delay cells kept their masters, their nets and their supplies. The RTL instantiates these cells by hand. flow/keep_cells.tcl marks them and the nets of the delay chain dont_touch right after synthesis, so no repair step resizes, buffers or removes them.
+Before the timing, the report checks that the clock gate and the nine delay cells (dlymetal6s6s_1, doc/notes/seq-delay-cells.md) kept their masters, their nets and their supplies. The RTL instantiates these cells by hand. flow/keep_cells.tcl marks them and the nets of the delay chain dont_touch right after synthesis, so no repair step resizes, buffers or removes them.
 
 ## Floorplan
 
 | item | value |
 |---|---|
-| die | 49.3 um by 49.3 um |
-| core | 44.6 um by 43.5 um (1,942 um2), 16 rows |
-| cells after synthesis | 47 cells, 616 um2, 31.7 % of the core |
-| cells when finished | 719 um2, 37 % of the core, with 27 tap cells, 5 output buffers (buf_2), 3 clock buffers (clkbuf_8) and one dummy clock load |
+| die | 51.2 um by 51.2 um |
+| core | 46.5 um by 46.2 um (2,148 um2), 17 rows |
+| cells after synthesis | 50 cells, 668 um2, 31.1 % of the core |
+| cells when finished | 773 um2, 36 % of the core, with 28 tap cells, 5 output buffers (buf_2), 3 clock buffers and one clock inverter |
 | power | the platform's grid (met1 rails, met4 and met5 straps) |
 | pins | placed by the flow on met2 and met3 |
 
@@ -60,17 +60,17 @@ The testbenches drove clk and pd_n with 5 ns ramps at first, 3 ns from 20 to 80 
 
 ## Results
 
-From `make flow` on commit 3908aa0, with the routed layout and the parasitics that OpenRCX extracted in the flow's final step (6_final.spef).
+From `make flow` on the tree that brought in the dlymetal6s6s_1 delay chain, with the routed layout and the parasitics that OpenRCX extracted in the flow's final step (6_final.spef).
 
 | figure | slow (ss_n40C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
-| worst setup slack | 995.856 ns | 998.903 ns |
-| worst hold slack | 0.713 ns | 0.214 ns |
+| worst setup slack | 995.898 ns | 998.917 ns |
+| worst hold slack | 0.705 ns | 0.211 ns |
 | router violations | 0 | |
 
-The setup path runs from count[0] through the half-adder chain to count[4]. The hold path at both corners is the direct link from sync_first to en_bias. The detailed router left 6 violations after its first iteration and none after the second. The flow's repair after clock-tree synthesis reported "No hold violations found".
+The setup path runs from count[0] through the half-adder chain to count[4]. The hold path at both corners is the direct link from sync_first to en_bias. The detailed router left no violation after its first iteration. The flow's repair after clock-tree synthesis reported "No hold violations found".
 
-The run took 52 s of wall time on two threads. The steps of the flow account for 29 s (detailed routing 8 s, global routing 7 s, clock-tree synthesis 4 s), and each corner's report takes under 1 s. `signoff sim signoff/turia.toml seq_flow --corner tt` takes the same time and judged seq_setup, seq_hold and seq_route as met.
+The run took 52 s of wall time on two threads. The steps of the flow account for 22 s (detailed routing 7 s, global routing 7 s, clock-tree synthesis 4 s), and each corner's report takes under 1 s. `signoff sim signoff/turia.toml seq_flow --corner tt` runs the same script in a folder of its own. It was not run again with the new delay chain.
 
 ## Failures met
 
