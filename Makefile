@@ -7,7 +7,7 @@ CONFIG := signoff/turia.toml
 export TMPDIR := /tmp
 
 .PHONY: all whole-chip test unit signoff layout layout-png flow flow-png chip review review-iin review-op \
-	review-dcoc review-pulse cell-models crossings seq-bench seq-reset model-params model-records model-linearity model-noise \
+	review-dcoc review-pulse review-order cell-models crossings seq-bench seq-reset model-params model-records model-linearity model-noise \
 	model-trim datasheet clean
 
 all: whole-chip
@@ -95,7 +95,7 @@ datasheet:
 	$(PYTHON) scripts/datasheet_tables.py $(SPEC) --run "$(RUN)"
 
 # review runs, outside CI
-review: review-iin review-op review-dcoc review-pulse
+review: review-iin review-op review-dcoc review-pulse review-order
 
 review-iin:
 	for corner in tt ss ff; do \
@@ -115,6 +115,12 @@ review-dcoc:
 
 review-pulse: seq build/seq_cells.spice
 	$(SIGNOFF) sim $(CONFIG) review_pulse --corner tt
+
+# order of the enable clears at power-down, slow and fast corners
+review-order: seq build/seq_cells.spice $(LAYOUT)
+	for corner in ss ff; do \
+		$(SIGNOFF) sim $(CONFIG) seq_order --corner $$corner -j 1 --out build/seq_order/$$corner || exit 1; \
+	done
 
 # every kit cell of the sequencer in plain ngspice with the model checks on, outside CI
 cell-models: seq

@@ -79,7 +79,7 @@ The short benches were also run once at five crossing corners outside CI, with e
 | `make layout-png` | renders doc/tia_core_layout.png from the GDS with the klayout Python module |
 | `make flow` | takes the sequencer through the stock OpenROAD flow into build/flow and prints its slack at the slow and fast corners and the router's violations (doc/notes/seq-flow.md) |
 | `make flow-png` | renders doc/turia_seq_layout.png from the routed sequencer's GDS |
-| `make review` | the review runs of the design review, outside CI (DC sweep of the input, operating points at ss, follower slope, short pd_n pulse) |
+| `make review` | the review runs of the design review, outside CI (DC sweep of the input, operating points at ss, follower slope, short pd_n pulse, order of the enable clears at ss and ff) |
 | `make crossings` | the short benches at the five crossing corners of bench/crossings.toml, outside CI; signoff prints each row against its limit, and each corner leaves its table in build/crossings/CORNER/spec/table.md (see doc/crossings.md) |
 | `make seq-bench` | the sequencer's self-checking testbench around the real-number model in Icarus, printing `failures`; `SEQ_PARAMS=FILE` selects the model's parameter file (default model/turia_tt.params) |
 | `make cell-models` | runs every kit cell of the sequencer's gate netlist in plain ngspice with the model checks on, at tt, ss (-20 C and 85 C) and ff, outside CI, and fails on any cell whose model is rejected (doc/notes/seq-delay-cells.md) |
