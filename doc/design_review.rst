@@ -119,8 +119,8 @@ The first circuit was swept over all 64 gain codes at tt, ss and ff, and two pro
    * - 12
      - Crossings, slow process at 85 C and at 27 C with resistors and capacitors low. The sequencer draws 3.75 uA (ss_hot) and 3.0 uA (ss_rc_low) from dvdd in power-down, almost all of it between clock edges. The kit's pfet_01v8_hvt of W 0.42 um and L 0.5 um in each delay cell of the clear chain conducts about 0.59 uA at ss and 85 C with its gate at dvdd, where ngspice with model checks on rejects that bin (Pclm and Dsub negative).
      - a model fault, no row affected; it would block a standby row that counts dvdd at a slow corner
-     - None in the design. The case is recorded with its runs in doc/crossings.md.
-     - ``make crossings``, pd bench: seq_standby 3750 nA at ss_hot and 2997 nA at ss_rc_low against 235 to 407 nA at the fast crossings. Every row is met at the five crossings.
+     - The clear chain now uses nine sky130_fd_sc_hd__dlymetal6s6s_1, three per step, whose devices all pass the model checks at tt, ss and ff, and the own row chip_standby is held at ss as well as ff (doc/notes/seq-delay-cells.md).
+     - scripts/cell_models.py on the new netlist with the candidates and the old cell added: only dlygate4sd3_1 failed, at ss. pd bench with the new chain: seq_standby 0.539 nA at ss and 6.72 nA at ff, chip_standby 0.737 nA (ss) and 11.71 nA (ff). seq_order at ss: en_sdc falls 1.58 ns after clamp. The first figures, with the old chain, were seq_standby 3750 nA at ss_hot and 2997 nA at ss_rc_low (``make crossings``).
    * - 13
      - Drawn core, heavy coarse loads. The TIA loop holds the stage-1 drain at the trip point of stage 2 while the replica's drain follows its gate down, so the two NMOS devices see different drain voltages and iin - vrep grows with the load.
      - erodes the offset, which the DCOC trim must take up

@@ -59,3 +59,5 @@ The reported sequencer standby current (pd.iseq_pd_na, dvdd with the clock runni
 An operating point of the ss_hot pd deck, with pd_n low, draws the same 3.54 uA from dvdd. Each of the six dlygate4sd3_1 cells in the clear chain carries 589 nA through its pfet_01v8_hvt of W 0.42 um and L 0.5 um (X1), although the gate of that device sits at dvdd and it should be off. The nfet beside it (X5) is on and sinks the current. The same device carries 87 nA at ss and -20 C, and 2.5e-17 A at tt.
 
 An off device should leak less at ss than at tt, so this current comes from the model and not from the sequencer. With its model checks enabled, ngspice rejects this pfet_01v8_hvt bin at ss and 85 C ("Pclm = -0.187 is not positive", "Dsub = -0.140 is negative"). The .spiceinit of signoff's runs sets `ng_nomodcheck`, so the simulation goes on with the model outside its valid range. At the CI ss corner the same error adds about 520 nA to the figure. The row is reported at ff alone and the ipd row counts avdd and vcm, so no row of the specification is affected. A whole-chip standby row that included dvdd at a slow corner would be.
+
+The clear chain has since been rebuilt from dlymetal6s6s_1, whose devices all pass the model checks at ss (doc/notes/seq-delay-cells.md), and chip_standby is now held at ss as well. The pd bench alone was run again at the two slow crossings with the new chain (`signoff sim bench/crossings.toml pd --corner ss_hot --samples 0`, and the same at ss_rc_low). The sequencer then draws 0.596 nA from dvdd at ss_hot and 0.651 nA at ss_rc_low, and the whole chip 1.86 nA and 0.884 nA. The other benches and the table above were not run again.
