@@ -50,18 +50,18 @@ def test_deck_ties_supplies_and_drives_inputs():
 
 
 def test_fatal_log_names_the_bin():
-    print("reading fatal.log")
-    fatal, bins = cell_models.read_log(CASES / "fatal.log")
+    print("reading fatal.txt")
+    fatal, bins = cell_models.read_log(CASES / "fatal.txt")
     assert fatal == ["Fatal: Dsub = -0.139631 is negative.", "Fatal: Pclm = -0.186547 is not positive."]
     assert bins == ["xcell.x6:phighvt_model.46"]
 
 
 def test_clean_log_has_no_fatal():
-    print("reading clean.log")
-    assert cell_models.read_log(CASES / "clean.log") == ([], [])
+    print("reading clean.txt")
+    assert cell_models.read_log(CASES / "clean.txt") == ([], [])
 
 
-@pytest.mark.parametrize("name", ["truncated.log", "missing.log"])
+@pytest.mark.parametrize("name", ["truncated.txt", "missing.log"])
 def test_unfinished_or_missing_log_fails(name):
     print(f"reading {name}")
     with pytest.raises(cell_models.CheckError):
