@@ -302,7 +302,7 @@ proc build {} {
     # place the stage 2 and 3 NMOS and the output diode
     set ring3_x1 [expr {$ring2_x2 + 1.5}]
     set x [expr {$ring3_x1 + 0.7}]
-    foreach name {xn20 xn21 xn22 xn23} {
+    foreach name {xn20 xn21} {
         mos $name sky130_fd_pr__nfet_01v8 [expr {$x + [width 2 2] / 2}] 0 11.2 2 2
         set x [expr {[right $name] + 0.63}]
     }
@@ -314,19 +314,13 @@ proc build {} {
     ring_tie $ring3_x1 $n_ring_bottom $y_vss
     ring_tie $ring3_x2 $n_ring_bottom $y_vss
 
-    # chain q20 to q22, each middle contact to the outer ones of the unit before
+    # chain q20 from the outer contacts of xn20 to the middle one of xn21
     sd xn20 1 $y_vss
     sd xn20 {0 2} $y_n_a
     sd xn21 1 $y_n_a
     sd xn21 {0 2} $y_n_b
-    sd xn22 1 $y_n_b
-    sd xn22 {0 2} $y_n_a
-    sd xn23 1 $y_n_a
-    sd xn23 {0 2} $y_n_b
     track $y_n_a [expr {[cx xn20 0] - 0.3}] [expr {[cx xn21 1] + 0.3}]
-    track $y_n_b [expr {[cx xn21 0] - 0.3}] [expr {[cx xn22 1] + 0.3}]
-    track $y_n_a [expr {[cx xn22 0] - 0.3}] [expr {[cx xn23 1] + 0.3}]
-    foreach name {xn20 xn21 xn22 xn23} { gate $name 0 1 $y_gate3 }
+    foreach name {xn20 xn21} { gate $name 0 1 $y_gate3 }
     sd xn3 {0 2 4 6 8 10 12} $y_n_a
     sd xn3 {1 3 5 7 9 11} $y_vss
     gate xn3 0 11 $y_gate3
@@ -433,14 +427,14 @@ proc build {} {
     gate xhd2 0 0 $y_en_n
     track $y_en_n [expr {[gx xhd1 0] - 0.3}] [expr {[gx xhd2 0] + 0.3}]
 
-    # place the stage 2 PMOS as eight fingers in series on one diffusion, p20 to p26 inside
+    # place the stage 2 PMOS as four fingers in series on one diffusion, p20 to p22 inside
     set s2_x1 [expr {$h2_x2 + 2.2}]
-    mos xp2 sky130_fd_pr__pfet_01v8_lvt [expr {$s2_x1 + 0.7 + [width 2 8] / 2}] $p_bottom 0.5 2 8
+    mos xp2 sky130_fd_pr__pfet_01v8_lvt [expr {$s2_x1 + 0.7 + [width 2 4] / 2}] $p_bottom 0.5 2 4
     set s2_x2 [expr {[right xp2] + 0.7}]
     tied_nwell $s2_x1 $p_ring_bottom $s2_x2 [expr {[ypad xp2] + 0.85}] $y_rail_a
     sd xp2 0 $y_rail_a
-    sd xp2 8 $y_p_drain_b
-    gate xp2 0 7 $y_p_gate 3
+    sd xp2 4 $y_p_drain_b
+    gate xp2 0 3 $y_p_gate 1
     track $y_rail_a [expr {[cx xhd2 0] - 0.3}] [expr {$s2_x2 + 0.3}]
 
     # place the stage 3 PMOS and the output diode PMOS
@@ -608,22 +602,22 @@ proc build {} {
     set x_n1_g3 [expr {($ring2_x2 + $ring3_x1) / 2}]
     track $y_n_a [expr {$n1_a_x1 - 0.3}] [expr {$x_n1_g3 + 0.3}]
     track $y_n_b [expr {$n1_a_x1 - 0.3}] [expr {[cx sinks [expr {2 * $sink_nf}]] + 0.3}]
-    track $y_gate3 [expr {$x_n1_g3 - 0.3}] [expr {[gx xn23 0] + 0.3}]
+    track $y_gate3 [expr {$x_n1_g3 - 0.3}] [expr {[gx xn21 0] + 0.3}]
     riser $x_n1_g3 $y_n_a $y_gate3
 
     # take n1 to the stage 2 PMOS gates
-    set x_n1_p [expr {[gx xp2 3] + 1.0}]
-    track $y_p_gate [expr {[gx xp2 3] - 0.3}] [expr {$x_n1_p + 0.3}]
+    set x_n1_p [expr {[gx xp2 1] + 1.0}]
+    track $y_p_gate [expr {[gx xp2 1] - 0.3}] [expr {$x_n1_p + 0.3}]
     riser $x_n1_p $y_n_a $y_p_gate
 
     # join n2 to the stage 3 gates and Cc
     set x_n2_p [expr {$s3_x1 - 1.1}]
-    track $y_p_drain_b [expr {[cx xp2 8] - 0.3}] [expr {$x_n2_p + 0.3}]
+    track $y_p_drain_b [expr {[cx xp2 4] - 0.3}] [expr {$x_n2_p + 0.3}]
     track $y_p_n2 [expr {$x_n2_p - 0.3}] [expr {[gx xp3 0] + 0.3}]
     trunk $x_n2_p $y_n2 $y_p_n2
     foreach y [list $y_n2 $y_p_drain_b $y_p_n2] { via2 $x_n2_p $y }
     set x_n2_n [expr {[cx xn3 0] + 0.4}]
-    track $y_n_b [expr {[cx xn23 0] - 0.3}] [expr {$x_n2_n + 0.3}]
+    track $y_n_b [expr {[cx xn21 0] - 0.3}] [expr {$x_n2_n + 0.3}]
     track $y_gate3 [expr {[gx xn3 0] - 0.3}] [expr {$x_n2_n + 0.3}]
     trunk $x_n2_n $y_n_b $y_n2
     foreach y [list $y_n_b $y_gate3 $y_n2] { via2 $x_n2_n $y }

@@ -23,21 +23,16 @@ xpr vrep vrep rail_replica rail_replica sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 nf
 xnr vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=256 l=2 nf=20 ad=35.84 as=39.68 pd=261.6 ps=287.8 $ copy of stage 1
 
 * amplify in stage 2
-* Stage 2 is a 1/40 copy of stage 1 made of the same fingers in series, so its trip point
-* tracks n1 over the corners. Its low gm keeps Cc small.
-xhd2 rail_stage2 en_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ header, 0.5 uA branch
-xp20 p20 n1 rail_stage2 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
-xp21 p21 n1 p20 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
-xp22 p22 n1 p21 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
-xp23 p23 n1 p22 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
-xp24 p24 n1 p23 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
-xp25 p25 n1 p24 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
-xp26 p26 n1 p25 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
-xp27 n2 n1 p26 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of eight in series
-xn20 q20 n1 vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=2 ad=3.136 as=6.496 pd=22.96 ps=45.96 $ one of four in series, width trimmed to the stage 1 trip
-xn21 q21 n1 q20 vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=2 ad=3.136 as=6.496 pd=22.96 ps=45.96 $ one of four in series, width trimmed to the stage 1 trip
-xn22 q22 n1 q21 vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=2 ad=3.136 as=6.496 pd=22.96 ps=45.96 $ one of four in series, width trimmed to the stage 1 trip
-xn23 n2 n1 q22 vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=2 ad=3.136 as=6.496 pd=22.96 ps=45.96 $ one of four in series, width trimmed to the stage 1 trip
+* Stage 2 is a 1/20 copy of stage 1 made of the same fingers in series, so its trip point
+* tracks n1 over the corners. On the regulated rail a 1/40 copy left the loop too slow at ss
+* to settle within the wake-up count, and its low gm still keeps Cc small.
+xhd2 rail_stage2 en_n avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ header, 1 uA branch
+xp20 p20 n1 rail_stage2 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of four in series
+xp21 p21 n1 p20 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of four in series
+xp22 p22 n1 p21 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of four in series
+xp23 n2 n1 p22 rail_stage2 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ stage 1 finger, one of four in series
+xn20 q20 n1 vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=2 ad=3.136 as=6.496 pd=22.96 ps=45.96 $ one of two in series, width trimmed to the stage 1 trip
+xn21 n2 n1 q20 vss sky130_fd_pr__nfet_01v8 w=22.4 l=2 nf=2 ad=3.136 as=6.496 pd=22.96 ps=45.96 $ one of two in series, width trimmed to the stage 1 trip
 
 * drive tia from stage 3
 xhd3 rail_stage3 en_n avdd avdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.36 as=6.96 pd=24.56 ps=49.16 $ header, 20 mV drop at 55 uA
