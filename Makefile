@@ -128,7 +128,7 @@ cell-models: seq
 
 # short benches at the crossing corners, outside CI
 CROSSINGS := ss_hot ff_cold_low ff_hot_low ff_rc_high ss_rc_low
-CROSSING_BENCHES := tz bw noise thd stab cm pd gain_table
+CROSSING_BENCHES := tz bw noise thd stab cm pd gain_table psrr
 
 crossings: seq build/seq_cells.spice
 	@status=0; for corner in $(CROSSINGS); do \

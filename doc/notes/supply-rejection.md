@@ -29,14 +29,18 @@ The loop is broken at the divider tap by the stab bench (reg_in and reg_fb), so 
 
 The lower supply of the inverters cuts their currents: stage 1 carries 8.3 uA at tt and coarse 3 against 22 uA before, and the servo's loads fall in the same proportion. tia_offset of tia_core now runs the core from the rail, with the sink loads that the servo sets in the chain.
 
+## Settling on the rail
+
+The lower stage currents slowed the TIA loop at ss. With the 4 pF Cf of the compensation for large photodiodes merged in, the chip bench at ss left the output 1.03% from its final value at ready, against the 1% of the settle row, and an AC run at ss with 100 nA of light at the highest setting gave a closed-loop bandwidth of only 13.5 kHz, because the loop gain (gm of stage 2 over Cc) had halved. Two cures were tried on the schematic at tt, ss and ff. Halving Cc to 0.8 pF dropped pm_tia_20p to 41.8 degrees at ff. Halving the series stacks of stage 2 (four PMOS fingers over two NMOS, a 1/20 copy of stage 1) doubles its current at the same trip point, and gave a lit bandwidth of 22.6 kHz at ss with every row met, so tia_core now carries that stage 2. It is drawn, DRC clean and matched.
+
 ## Results
 
-Figures from `signoff sim signoff/turia.toml BENCH --corner X` on the schematic chain with the extracted core.
+Figures from `signoff sim signoff/turia.toml BENCH --corner tt,ss,ff --samples 0` on commit 828981f, with the extracted core and every other block from its schematic.
 
-| corner | psrr, dark | psrr, lit | other rows run |
-|---|---|---|---|
-| tt | 87.3 to 96.6 dB | 55.5 to 74.8 dB | tz, bw, noise, thd, cm, stab, gain_table met |
-| ss | 79.5 to 82.3 dB | 46.7 to 55.2 dB, worst at coarse 3 and fine 15 | tz, bw, noise, thd, cm, stab, gain_table met |
-| ff | 86.7 to 108.4 dB | 57.2 to 77.3 dB | tz, bw, noise, thd, cm, stab, gain_table met |
+| corner | psrr, worst of 16 | settle | chip_high | other rows run |
+|---|---|---|---|---|
+| tt | 55.2 dB | 0.0030 % | 126.8 dBohm | every short bench met |
+| ss | 46.9 dB, lit, coarse 3 and fine 15 | 0.161 % | 125.8 dBohm | every short bench met |
+| ff | 57.2 dB | 4.1e-05 % | 127.1 dBohm | every short bench met |
 
-This was the first attempt at the row.
+The dark figures lie between 79 and 103 dB at every corner, so the lit case with the string in weak inversion sets the worst value. The row was met on the first attempt.
