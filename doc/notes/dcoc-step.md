@@ -108,6 +108,18 @@ These benches were run once on this DAC, before the change of the bit 0 header b
 
 The thd, bw, power, pd and whole-chip benches were not run on this DAC, and neither were the model bench at ss and ff or the trim records on the model. dcoc_range was not run at the crossing corners.
 
+## On the regulated rail
+
+The tables above were made before tia_core and gain_ctrl moved to the regulated rail (doc/notes/supply-rejection.md), which shrank the systematic offset at code 8 to at most 5.5 mV. The range was run again on commit 828981f with `signoff sim signoff/turia.toml dcoc_range --corner tt,ss,ff --samples 0` (extracted core, schematic chain), and the trim with `signoff sim signoff/turia.toml trim --corner tt --samples 10 -j 4`.
+
+| corner | output at code 8, coarse 0 to 3 | largest step | smallest reach |
+|---|---|---|---|
+| tt | -5.49, -2.26, -0.23, 0.75 mV | 2.78 mV | 15.73 mV |
+| ss | -5.02, -1.93, 0.09, 1.04 mV | 2.55 mV | 13.67 mV |
+| ff | -4.95, -1.34, 0.63, 1.39 mV | 3.09 mV | 17.14 mV |
+
+Under mismatch offset_trim is 0.07 to 0.85 mV and offset_raw 0.44 to 5.70 mV over the same 10 samples.
+
 ## Failures met
 
 | failure | cause | fix |
