@@ -27,9 +27,9 @@ Rvcm vcm_source vcm 100
 * TIA, gain control, their regulator and bias, with the level shifter as the load
 Xbias avdd 0 ibias en_bias ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn ibp_reg bias
 Xreg avdd 0 en_tia vcm ibp_reg vreg reg reg regulator
-Xtia vreg 0 en_tia iin tia vrep vg servo iin coarse1 tia_core
+Xtia vreg 0 en_tia iin tia vrep vg servo iin cf_narrow tia_core
 Xgain vreg 0 en_tia iin tia vrep vg servo coarse0 coarse1 fine0 fine1 fine2 fine3
-+ ibp_gc ibn_gc drive drive trip trip gain_ctrl
++ ibp_gc ibn_gc drive drive trip trip cf_narrow gain_ctrl
 Xdcoc avdd 0 en_sdc tia vrep dcoc0 dcoc1 dcoc2 dcoc3 sig_ls ref_ls ibn_dcoc dcoc
 
 * estimated wire loads as in the chain

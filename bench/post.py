@@ -118,6 +118,14 @@ def stab(folder):
         report("pm_amp_deg", loop_margin(folder, "opn", tag, "v(outn_i)", "v(outn_a)", "i(vprobe_n)"))
 
 
+def stab_codes(folder):
+    """TIA margin with 20 pF at iin at the fine codes that the stab bench leaves out."""
+    for coarse in range(4):
+        for fine in range(1, 15):
+            tag = f"c{coarse}_f{fine}"
+            report("pm_tia_20p_deg", loop_margin(folder, "tia20p", tag, "v(iin)", "v(fb)", "i(vprobe_tia)"))
+
+
 def cm(folder):
     for coarse in range(4):
         table, path = load(folder, f"cm_c{coarse}.dat")
@@ -253,7 +261,7 @@ def power(folder):
 
 
 BENCHES = {"tz": tz, "bw": bw, "gain_table": gain_table, "noise": noise, "thd": thd, "stab": stab,
-           "cm": cm, "psrr": psrr, "trim": trim, "dcoc_range": dcoc_range, "chip": chip, "chip_low": chip_low,
+           "stab_codes": stab_codes, "cm": cm, "psrr": psrr, "trim": trim, "dcoc_range": dcoc_range, "chip": chip, "chip_low": chip_low,
            "pd": pd, "pd_stopped": pd_stopped, "power": power}
 
 

@@ -28,11 +28,11 @@ Iload vreg vload {sink_current}
 xdiode vload vload 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.6 as=8.6 pd=41.12 ps=61.72
 Cpd iin 0 1p
 
-* coarse1 as the chain sets it for the load, which switches the extra Cf in at coarse 0 and 1
-Vcoarse1 coarse1_source 0 {vdd * floor(coarse_load / 2)}
-Rcoarse1 coarse1_source coarse1 1k
+* cf_narrow as the chain sets it at fine 15, high at coarse 2 and 3
+Vcf_narrow cf_narrow_source 0 {vdd * floor(coarse_load / 2)}
+Rcf_narrow cf_narrow_source cf_narrow 1k
 
-Xdut vreg 0 en iin tia vrep vg vload iin coarse1 tia_core
+Xdut vreg 0 en iin tia vrep vg vload iin cf_narrow tia_core
 
 .control
 set num_threads=1

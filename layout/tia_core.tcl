@@ -513,7 +513,7 @@ proc build {} {
     set cap_y1 22.0
     set x [expr {$dnwell_x2 + 3.0}]
     # The generator clamps a side to 30 um unless wmax and lmax are raised with it (Cf, Cfs).
-    foreach {name w l} {xcc 28 28 xcf 63.2 31.6 xcfs 63.2 31.6} {
+    foreach {name w l} {xcc 28 28 xcf 63.2 31.6 xcfs 126.4 31.6} {
         box [um $x] [um $cap_y1] [um $x] [um $cap_y1]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax $w lmax $l
         select cell $name
@@ -556,12 +556,12 @@ proc build {} {
     foreach y [list $y_n_b $y_en_n_gate $y_p_drain_a $y_en_n] { via2 $x_en_n $y }
     track $y_en_n [expr {$x_en_n - 0.3}] [expr {[gx xhd1 0] + 0.3}]
 
-    # join coarse1 and cf_wide of the Cf select inverter on the left
+    # join cf_narrow and cf_wide of the Cf select inverter on the left
     set x_cf_wide [expr {$h0_x1 - 1.4}]
-    set x_coarse1 [expr {$h0_x1 - 0.6}]
-    track $y_gate1 [expr {$x_coarse1 - 0.3}] [expr {[gx xinv_cf_n 0] + 0.3}]
-    track $y_p_n2 [expr {$x_coarse1 - 0.3}] [expr {[gx xinv_cf_p 0] + 0.3}]
-    riser $x_coarse1 $y_gate1 $y_p_n2
+    set x_cf_narrow [expr {$h0_x1 - 0.6}]
+    track $y_gate1 [expr {$x_cf_narrow - 0.3}] [expr {[gx xinv_cf_n 0] + 0.3}]
+    track $y_p_n2 [expr {$x_cf_narrow - 0.3}] [expr {[gx xinv_cf_p 0] + 0.3}]
+    riser $x_cf_narrow $y_gate1 $y_p_n2
     track $y_p_drain_b [expr {$x_cf_wide - 0.3}] [expr {[cx xinv_cf_p 0] + 0.3}]
     riser $x_cf_wide $y_cf $y_p_drain_b
 
@@ -647,7 +647,7 @@ proc build {} {
     pin vg metal2 [expr {[gx xs1 0] + 1.0}] $y_vg
     pin vload metal2 [expr {$vload_x1 + 0.5}] $y_gate1
     pin fb metal2 [expr {$x_fb_string + 1.0}] $y_fb
-    pin coarse1 metal2 [expr {$x_coarse1 + 1.0}] $y_gate1
+    pin cf_narrow metal2 [expr {$x_cf_narrow + 1.0}] $y_gate1
 
     # check and write
     select top cell

@@ -9,9 +9,9 @@ Xbias avdd vss ibias en_bias ibp_gc ibn_gc ibn_dcoc ibp_opp ibp_opn ibp_reg bias
 Xreg avdd vss en_tia vcm ibp_reg vreg reg_in reg_fb regulator
 
 * TIA and its gain control
-Xtia vreg vss en_tia iin tia vrep vg servo_in fb coarse1 tia_core
+Xtia vreg vss en_tia iin tia vrep vg servo_in fb cf_narrow tia_core
 Xgain vreg vss en_tia iin tia vrep vg servo_fb coarse0 coarse1 fine0 fine1 fine2 fine3
-+ ibp_gc ibn_gc drv_in drv_fb trip_in trip_fb gain_ctrl
++ ibp_gc ibn_gc drv_in drv_fb trip_in trip_fb cf_narrow gain_ctrl
 
 * level shift and single-to-differential conversion
 Xdcoc avdd vss en_sdc tia vrep dcoc0 dcoc1 dcoc2 dcoc3 sig_ls ref_ls ibn_dcoc dcoc

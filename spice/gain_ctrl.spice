@@ -1,6 +1,6 @@
 * Gain control with gate bootstrap
 .subckt gain_ctrl avdd vss en iin tia vrep vg vload coarse0 coarse1 fine0 fine1 fine2 fine3 ibp ibn
-+ drv_in drv_fb trip_in trip_fb
++ drv_in drv_fb trip_in trip_fb cf_narrow
 
 * make enable and code complements
 xienp en_n en avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives headers and clamps
@@ -29,6 +29,19 @@ xd3na sel3 coarse1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 xd3nb sel3 coarse0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR2 pull-down
 xis0p sel0_n sel0 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
 xis0n sel0_n sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for low leakage
+
+* decode the top four codes for the narrow Cf of tia_core
+* cf_narrow is high at coarse 2 and 3 with fine 14 and 15, where R is largest.
+xcn_pa cf_nand coarse1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND4 pull-up, long L for low leakage
+xcn_pb cf_nand fine3 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND4 pull-up
+xcn_pc cf_nand fine2 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND4 pull-up
+xcn_pd cf_nand fine1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND4 pull-up
+xcn_na cf_nand coarse1 cn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND4 series pull-down, static code
+xcn_nb cn1 fine3 cn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND4 series pull-down
+xcn_nc cn2 fine2 cn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND4 series pull-down
+xcn_nd cn3 fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND4 series pull-down
+xcn_ip cf_narrow cf_nand avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+xcn_in cf_narrow cf_nand vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for low leakage
 
 * take the bias currents
 xhb rail_bias en_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ header for the ibn mirror branches
@@ -209,4 +222,5 @@ cw_top tap0 vss 20f $ estimated wire
 cw_mid tap8 vss 20f $ estimated wire
 cw_load vload vss 20f $ estimated wire
 cw_trip trip_fb vss 20f $ estimated wire
+cw_cf cf_narrow vss 20f $ estimated wire, to tia_core
 .ends gain_ctrl

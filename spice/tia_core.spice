@@ -1,5 +1,5 @@
 * Three-stage inverter TIA core
-.subckt tia_core avdd vss en iin tia vrep vg vload fb coarse1
+.subckt tia_core avdd vss en iin tia vrep vg vload fb cf_narrow
 
 * make the enable complement
 xinv_p en_n en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives header and clamp gates
@@ -46,16 +46,17 @@ xnl3 tia tia vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=4 ad=6.72 as=10.32 pd
 
 * compensate the loop
 xcc n2 tia sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ Cc 1.6 pF, dominant pole at n2
-xcf tia fb sky130_fd_pr__cap_mim_m3_1 w=63.2 l=31.6 $ Cf 4 pF, 50 deg with 20 pF at iin at coarse 2 and 3, 20 kHz at ss and coarse 3
+xcf tia fb sky130_fd_pr__cap_mim_m3_1 w=63.2 l=31.6 $ Cf 4 pF, 50 deg with 20 pF at iin at the top four codes, 20 kHz at ss and coarse 3
 
-* widen Cf at coarse 0 and 1
+* widen Cf except at the top four codes
 * A 20 pF photodiode puts the pole of R (Cin + Cf) and the zero of R Cf on either side of the
-* crossover when R is a few hundred kohm, which is coarse 0 and 1 at fine 15. There the extra
-* 4 pF costs no bandwidth, and at coarse 2 and 3 it would cost bandwidth and 20 kHz noise. The
-* switch's plate floats when off, so only junction leakage reaches fb.
-xinv_cf_p cf_wide coarse1 avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static code, long L for low leakage
-xinv_cf_n cf_wide coarse1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static code, long L for low leakage
-xcfs tia cfs sky130_fd_pr__cap_mim_m3_1 w=63.2 l=31.6 $ 4 pF more at coarse 0 and 1
+* crossover when R is a few hundred kohm, which is most codes below coarse 2 and fine 14. There
+* the extra 4 pF costs no bandwidth, while at coarse 2 and 3 with fine 14 and 15 it would cost
+* bandwidth and 20 kHz noise. gain_ctrl decodes cf_narrow. The switch's plate floats when off,
+* so only junction leakage reaches fb.
+xinv_cf_p cf_wide cf_narrow avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static code, long L for low leakage
+xinv_cf_n cf_wide cf_narrow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static code, long L for low leakage
+xcfs tia cfs sky130_fd_pr__cap_mim_m3_1 w=126.4 l=31.6 $ 8 pF more below the top four codes, 12 pF in all keeps the lag of a 20 pF photodiode under 30 deg
 xsw_cf cfs cf_wide fb vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ under 2 kohm with 1 V of Vgs at ss, pole above 20 MHz with 4 pF
 
 * feed back through the string

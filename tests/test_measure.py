@@ -634,3 +634,25 @@ def test_noise_large_photodiode_run_without_its_column_fails(tmp_path, monkeypat
     status, _, err = run_post(monkeypatch, capsys, tmp_path, "noise")
     assert status == 1
     assert "no column inoise_spectrum" in err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stab_codes_reports_every_middle_fine_code(tmp_path, monkeypatch, capsys, order):
+    poles = list(np.linspace(2e5, 3e6, 56))[::order]
+    expected = []
+    for index, (coarse, fine) in enumerate((c, f) for c in range(4) for f in range(1, 15)):
+        expected.append(write_loop(tmp_path, "tia20p", f"c{coarse}_f{fine}", poles[index]))
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "stab_codes")
+    assert status == 0
+    assert figures["pm_tia_20p_deg"] == [pytest.approx(value, abs=0.5) for value in expected]
+    assert min(figures["pm_tia_20p_deg"]) < 50 < max(figures["pm_tia_20p_deg"])
+
+
+def test_stab_codes_missing_code_fails(tmp_path, monkeypatch, capsys):
+    for coarse in range(4):
+        for fine in range(1, 15):
+            if (coarse, fine) != (2, 7):
+                write_loop(tmp_path, "tia20p", f"c{coarse}_f{fine}", 1e6)
+    status, _, err = run_post(monkeypatch, capsys, tmp_path, "stab_codes")
+    assert status == 1
+    assert "stab_tia20p_c2_f7" in err
