@@ -47,23 +47,33 @@ def bw(folder):
         report("bw_khz", value / 1e3)
 
 
-def gain_table(folder):
+def code_grid(folder, name, read):
+    """One value for each coarse setting and each of 16 codes, read from name.format(coarse, code)."""
     rows = []
     for coarse in range(4):
         row = []
-        for fine in range(16):
-            table, path = load(folder, f"gain_c{coarse}_f{fine}.dat")
-            row.append(transimpedance_db(column(table, "frequency", path), differential(table, path)))
+        for code in range(16):
+            table, path = load(folder, name.format(coarse, code))
+            row.append(read(table, path))
         rows.append(row)
-    span, fine_step, coarse_step = gain_table_steps(rows)
+    return rows
 
-    # keep the whole table beside the run for the notes
-    path = os.path.join(folder, "gain_table.csv")
+
+def write_grid(folder, name, label, rows, what):
+    """Keep a coarse-by-code table beside the run for the notes."""
+    path = os.path.join(folder, name)
     with open(path, "w") as handle:
-        handle.write("coarse," + ",".join(f"fine{fine}" for fine in range(16)) + "\n")
+        handle.write("coarse," + ",".join(f"{label}{code}" for code in range(16)) + "\n")
         for coarse, row in enumerate(rows):
             handle.write(f"{coarse}," + ",".join(f"{value:.2f}" for value in row) + "\n")
-    print(f"gain table written to {path}", file=sys.stderr)
+    print(f"{what} written to {path}", file=sys.stderr)
+
+
+def gain_table(folder):
+    rows = code_grid(folder, "gain_c{}_f{}.dat",
+                     lambda table, path: transimpedance_db(column(table, "frequency", path), differential(table, path)))
+    span, fine_step, coarse_step = gain_table_steps(rows)
+    write_grid(folder, "gain_table.csv", "fine", rows, "gain table")
 
     report("coarse_span_db", span)
     report("fine_step_min_db", fine_step)
@@ -160,21 +170,8 @@ def trim(folder):
 
 
 def dcoc_range(folder):
-    rows = []
-    for coarse in range(4):
-        row = []
-        for code in range(16):
-            table, path = load(folder, f"dcoc_c{coarse}_{code}.dat")
-            row.append(column(table, "v(outp,outn)", path)[0] * 1e3)
-        rows.append(row)
-
-    # keep every code's output beside the run for the notes
-    path = os.path.join(folder, "dcoc_range.csv")
-    with open(path, "w") as handle:
-        handle.write("coarse," + ",".join(f"code{code}" for code in range(16)) + "\n")
-        for coarse, row in enumerate(rows):
-            handle.write(f"{coarse}," + ",".join(f"{value:.2f}" for value in row) + "\n")
-    print(f"DCOC outputs in mV written to {path}", file=sys.stderr)
+    rows = code_grid(folder, "dcoc_c{}_{}.dat", lambda table, path: column(table, "v(outp,outn)", path)[0] * 1e3)
+    write_grid(folder, "dcoc_range.csv", "code", rows, "DCOC outputs in mV")
 
     for row in rows:
         step, reach = dcoc_step_and_reach(row)

@@ -1,6 +1,6 @@
 # turia
 
-turia is a photodiode transimpedance front end for a wrist-worn PPG and pulse-oximetry chip on SKY130. A three-stage push-pull inverter TIA with a string of triode nfet_01v8 devices in its feedback turns the photodiode current into a voltage. Coarse gain comes from indirect operating-point biasing of the first stage, with a replica first stage that carries the same load and gives the reference level. A pair of lvt PMOS followers (the DCOC pair) shifts the TIA output and the replica up to the input range of a two-op-amp single-to-differential converter, which drives the two 2 pF sampling capacitors around vcm. An output clamp holds both outputs at vcm until a sequencer in sky130_fd_sc_hd raises ready after wake-up.
+turia is a photodiode transimpedance front end for a wrist-worn PPG and pulse-oximetry chip on SKY130. A three-stage push-pull inverter TIA with a string of triode nfet_01v8 devices in its feedback turns the photodiode current into a voltage. Coarse gain comes from indirect operating-point biasing of the first stage, with a replica first stage that carries the same load and gives the reference level. A pair of lvt PMOS followers (the DCOC pair) shifts the TIA output and the replica up to the input range of a two-op-amp single-to-differential converter, which drives the two 2 pF sampling capacitors around vcm. An output clamp holds both outputs at vcm until a sequencer in sky130_fd_sc_hd raises ready after wake-up. The TIA core and its gain control run from a rail that a regulator holds at 12/7 of vcm (1.54 V), so that ripple on avdd does not reach the output.
 
 ```
                   coarse, fine
@@ -101,7 +101,7 @@ The build also needs ngspice, Yosys (with read_slang), Icarus Verilog 13, Magic,
 
 | folder | contents |
 |---|---|
-| spice | one block a file: bias, tia_core, gain_ctrl, dcoc, sdc_opamp, out_clamp; afe, sdc and turia are the levels above them |
+| spice | one block a file: bias, regulator, tia_core, gain_ctrl, dcoc, sdc_opamp, out_clamp; afe, sdc and turia are the levels above them |
 | rtl | the sequencer turia_seq.sv, its Yosys script and make fragment |
 | flow | the OpenROAD-flow-scripts configuration, constraints and run script of the sequencer |
 | tb | the sequencer's testbench and reset test, and seq_sim.py, which compiles and runs them in Icarus for the benches seq_bench and seq_reset |

@@ -5,7 +5,9 @@ The first cut keeps the block structure of the turia architecture document and e
 | item | architecture | first cut | reason |
 |---|---|---|---|
 | bootstrap factor beta | about 0.6 | 0.43 | 0.6 over-bootstraps the weak-inversion string, see gate-driver.md |
-| Cf | about 1 pF | 4 pF, and 8 pF at coarse 0 and 1 | TIA margin at ss, and with a 20 pF photodiode, see tia-compensation.md and tia-20p.md |
+| Cf | about 1 pF | 4 pF at coarse 2 and 3 with fine 14 and 15, 12 pF at every other code | TIA margin at ss, and with a 20 pF photodiode at every code, see tia-compensation.md and tia-20p.md |
+| supply of tia_core and gain_ctrl | avdd | a rail held at 12/7 of vcm by the regulator | rejection of avdd ripple, dark and lit, see supply-rejection.md |
+| stage 2 | not sized | 1/20 copy of stage 1, fingers in series | settling on the regulated rail at ss, see supply-rejection.md |
 | stage-1 output load | none | diode-connected copy of stage 1 | holds the stage-1 gain near one, so that 1.6 pF of Cc sets the crossover |
 | trip reference vtrip0 | quarter-size copy of stage 1 | one-fifth copy | made of the stage-1 fingers exactly |
 | coarse loads | two banks of four loads mirrored from ibias | one sink on stage 1 and its twin on the replica, both driven by a servo that sets vtrip0 - vrep | fixed loads gave a coarse span of 2.6 dB (ff) to 12.8 dB (ss) at fine 15, see the note Coarse gain servo |

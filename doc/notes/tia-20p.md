@@ -1,6 +1,6 @@
 # TIA compensation for photodiodes of 1 to 20 pF
 
-The TIA now has 4 pF of Cf across the string at every setting, and a second 4 pF MIM (xcfs) that an nfet_01v8 switch (xsw_cf) joins to fb at coarse 0 and 1. The switch gate is cf_wide, the inverse of coarse1, made by a small inverter inside tia_core, which therefore has coarse1 as a new port. Cc stays at 1.6 pF. With 20 pF at iin, as a wrist photodiode of a few square millimetres gives, the TIA loop keeps at least 54.7 degrees at every coarse setting with fine 0 and 15, and the input noise at 20 kHz at the highest setting is at most 0.364 pA/rtHz.
+The TIA has 4 pF of Cf across the string at every setting, and a second MIM of 8 pF (xcfs) that an nfet_01v8 switch (xsw_cf) joins to fb at every code except the top four (coarse 2 and 3 with fine 14 and 15). gain_ctrl decodes those codes into cf_narrow, and a small inverter inside tia_core turns it into the switch gate cf_wide. Cc stays at 1.6 pF. With 20 pF at iin, as a wrist photodiode of a few square millimetres gives, the TIA loop keeps at least 50 degrees at every coarse and fine code, and the input noise at 20 kHz at the highest setting is at most 0.4 pA/rtHz. The sections below record how the design got there: the first attempt switched 4 pF with coarse1 alone and met the rows at fine 0 and 15, and two more attempts closed the fine codes in between.
 
 | device | size | reason |
 |---|---|---|
@@ -17,7 +17,7 @@ A larger Cf lowers r, but the highest setting limits it. There the bandwidth fal
 
 When the switch is off, the plate cfs floats and only its junction leakage reaches fb, and the 4 pF of xcfs hangs in series with 4 fF of wiring from cfs to fb. When it is on, its resistance adds a pole near 40 MHz and its thermal noise is negligible against the string's.
 
-## Attempt 1 (met)
+## Attempt 1, fine 0 and 15 (met)
 
 The change above, drawn in layout/tia_core.tcl and simulated as extracted (capacitance only) in every chain bench, with every other block from its schematic. `make layout` is DRC clean and `signoff extract signoff/tia_core.toml tia_core` matches. The table gives the worst value of each row at each corner.
 
@@ -58,8 +58,20 @@ The before column is the worst value of the README's results. For the two new ro
 
 ## Limits of the result
 
-The rows hold fine 0 and 15 only. A scratch deck built from the stab bench's deck (extracted core, not kept in the project) ran the loop at fine 4, 8, 11 and 13 at every coarse setting. With 1 pF every margin is at least 62 degrees. With 20 pF, coarse 0 and 1 keep at least 50.6 degrees, but coarse 2 and 3 at fine 8 to 13 fall to 37 to 47 degrees (worst 37.0 at ff, coarse 3, fine 8), because R there again sits near 1 / (wu Cf) with only 4 pF. Holding 50 degrees at every code would need the extra Cf at every setting except coarse 2 and 3 with the top fine codes, which takes a gate of coarse1 and three fine bits.
+The rows hold fine 0 and 15 only. A scratch deck built from the stab bench's deck (extracted core, not kept in the project) ran the loop at fine 4, 8, 11 and 13 at every coarse setting. With 1 pF every margin is at least 62 degrees. With 20 pF, coarse 0 and 1 keep at least 50.6 degrees, but coarse 2 and 3 at fine 8 to 13 fall to 37 to 47 degrees (worst 37.0 at ff, coarse 3, fine 8), because R there again sits near 1 / (wu Cf) with only 4 pF. Holding 50 degrees at every code needs the extra Cf at every setting except coarse 2 and 3 with the top fine codes, which the section below adds.
 
 The crossover follows the stage 2 current, because the stage 1 gain is near one and wu is gm2 / Cc. A lower stage current moves the worst R upwards, towards coarse 2 and 3 at fine 15, where the margin at ss is 54.7 degrees. The margins should be rerun if the stage currents change, for example with a regulated supply for the core.
 
 The whole-chip, power, common-mode, trim and model benches were not rerun for this change, except pd at ff (ipd 4.99 nA, as before) and chip at ss (wake 61.3 us, settle 0.032 %, chip_high 125.6 dBohm). `signoff run signoff/tia_core.toml --only drc,lvs` passes on the new layout, and the rest of that configuration was not run.
+
+## Fine codes between 0 and 15
+
+The margin of a 20 pF photodiode depends only on the ratio r = (Cf + Cin) / Cf, and the worst code is the one whose R puts the lag of the feedback pair on the crossover. Every fine code therefore needs enough Cf, not only codes 0 and 15. The bench stab_codes runs the TIA loop with 20 pF at fine 1 to 14 of every coarse setting, and the own row pm_tia_20p_codes holds each margin to 50 degrees. The attempts below ran on the regulated rail with the 1/20 stage 2 (doc/notes/supply-rejection.md), extracted core and schematic chain.
+
+| attempt | Cf | worst margin at fine 1 to 14 | where |
+|---|---|---|---|
+| 1 | 8 pF at coarse 0 and 1, 4 pF at coarse 2 and 3 (switched by coarse1) | 39 deg (ff) | coarse 2 and 3, fine 8 to 13 |
+| 2 | 8 pF below the top four codes, 4 pF at coarse 2 and 3 with fine 14 and 15 (cf_narrow from gain_ctrl) | 45.8 deg (ff), 47.9 (tt), 49.9 (ss) | coarse 2, fine 4 to 7, and coarse 3, fine 2 to 6 |
+| 3 | 12 pF below the top four codes, 4 pF at the top four | 50.9 deg (ff), 52.8 (tt), 54.8 (ss) | met |
+
+Attempt 1 came from a scratch copy of the stab deck at fine 4, 8, 11 and 13, and attempts 2 and 3 from `signoff sim signoff/turia.toml stab stab_codes bw --corner tt,ss,ff --samples 0`. With 8 pF the ratio r is 3.6 and the lag of the pair peaks at 34 degrees, which left the loop short of 50 degrees wherever R sat on the crossover. With 12 pF r is 2.7 and the peak lag is 26 degrees. The wide Cf costs no bandwidth that a row holds, because the top four codes keep 4 pF: bw stays at least 27.3 kHz at ss (coarse 3, fine 15), and pm_tia_20p at fine 0 and 15 is at least 55.9 degrees. The switch of 2 kohm with 8 pF puts its pole near 10 MHz, above every crossover.

@@ -10,9 +10,9 @@ The cell is 330.4 um by 58.4 um (19,290 um2). It holds two rows of transistors a
 
 | region | contents, from left to right |
 |---|---|
-| lower row (NMOS) | Cf select inverter NMOS, enable inverter NMOS and input clamp, the stage 1 group (xn1, xnl1, xnr), the sink group (xla, xlb), stage 2 NMOS xn20 to xn23, stage 3 NMOS xn3 and the output diode xnl3, the Cf switch xsw_cf |
+| lower row (NMOS) | Cf select inverter NMOS, enable inverter NMOS and input clamp, the stage 1 group (xn1, xnl1, xnr), the sink group (xla, xlb), stage 2 NMOS xn20 and xn21, stage 3 NMOS xn3 and the output diode xnl3, the Cf switch xsw_cf |
 | upper row (PMOS) | Cf select inverter PMOS in an avdd well of its own, enable inverter PMOS with the headers of stage 1, its load and the replica in one avdd well, the three stage 1 PMOS wells (xpl1, xpr, xp1), the headers of stages 2 and 3 and the output diode in a second avdd well, the stage 2 chain, xp3 and xpl3 in their own wells |
-| right of the upper row | string xs1 to xs4 in its isolated p-well, Cc (28 by 28 um), Cf and the switched Cf xcfs (63.2 by 31.6 um each) |
+| right of the upper row | string xs1 to xs4 in its isolated p-well, Cc (28 by 28 um), Cf (63.2 by 31.6 um) and the switched Cf xcfs (126.4 by 31.6 um) |
 
 Every device has its gate contacts on top, so every source and drain leaves downwards. Sources and drains go down on metal1 to horizontal metal2 tracks below the row, and gates go up to metal2 tracks above it. Vertical metal3 lines join the tracks of the two rows, and metal4 reaches the MIM top plates. Each group sits in its own ring of taps (p taps to vss, n taps to the well's net) with metal1 on both sides.
 
@@ -47,7 +47,7 @@ Every port is a label on metal2 in the top cell.
 | vg | string gate track |
 | vload | sink gate track |
 | fb | line from the string end to Cf |
-| coarse1 | select inverter gate track, left end |
+| cf_narrow | select inverter gate track, left end |
 
 ## Checks
 
