@@ -20,7 +20,7 @@ VCM = 0.9
 NOISE_FREQUENCY = 1e3
 DCOC_FIT_CODES = range(5, 12)
 TONE_FREQUENCY = 1e3
-WAKE_WINDOWS = {"bias": (2e-6, 12e-6), "tia": (12e-6, 52e-6), "sdc": (52e-6, 82e-6), "clamp": (92e-6, 100e-6)}
+WAKE_WINDOWS = {"bias": (2e-6, 12e-6), "tia": (12e-6, 72e-6), "sdc": (72e-6, 102e-6), "clamp": (112e-6, 120e-6)}
 SIMULATION_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                               r"could not find include file|no such vector", re.I | re.M)
 

@@ -21,12 +21,12 @@ Vvcm vcm_source 0 0.9
 Rvcm vcm_source vcm 100
 
 * enables far enough apart that each block settles before the next
-* The TIA takes about 20 us at the highest setting because the coarse servo
-* overshoots once, so it gets 40 us.
+* The TIA takes up to about 36 us at the highest setting (ss) because the coarse
+* servo overshoots once and the stages run from the regulated rail, so it gets 60 us.
 Ven_bias en_bias_source 0 pwl(0 0 2u 0 2.005u {vdd})
 Ven_tia en_tia_source 0 pwl(0 0 12u 0 12.005u {vdd})
-Ven_sdc en_sdc_source 0 pwl(0 0 52u 0 52.005u {vdd})
-Vclamp clamp_source 0 pwl(0 {vdd} 82u {vdd} 82.005u 0 92u 0 92.005u {vdd})
+Ven_sdc en_sdc_source 0 pwl(0 0 72u 0 72.005u {vdd})
+Vclamp clamp_source 0 pwl(0 {vdd} 102u {vdd} 102.005u 0 112u 0 112.005u {vdd})
 Ren_bias en_bias_source en_bias 100
 Ren_tia en_tia_source en_tia 100
 Ren_sdc en_sdc_source en_sdc 100
@@ -44,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save @m.xafe.xbias.xsink_dcoc.msky130_fd_pr__nfet_01v8[id] xafe.tia xafe.vrep outp_i outn_i outp outn
-tran 20n 100u 0 20n
+tran 20n 120u 0 20n
 wrdata wake.dat @m.xafe.xbias.xsink_dcoc.msky130_fd_pr__nfet_01v8[id] v(xafe.tia,xafe.vrep) v(outp_i,outn_i) v(outp,outn)
 .endc
 .end

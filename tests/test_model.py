@@ -149,16 +149,16 @@ def test_converter_figures(tmp_path):
 
 
 def test_wake_times(tmp_path):
-    time = np.linspace(0, 100e-6, 10001)
+    time = np.linspace(0, 120e-6, 12001)
 
     def rise(start, tau, size):
         return size * (1 - np.exp(-np.maximum(time - start, 0) / tau))
 
-    clamp = np.where(time < 92e-6, 0.2, 0.2 * np.exp(-np.maximum(time - 92e-6, 0) / 50e-9))
+    clamp = np.where(time < 112e-6, 0.2, 0.2 * np.exp(-np.maximum(time - 112e-6, 0) / 50e-9))
     write_table(tmp_path / "wake.dat",
                 ["time", "@m.xafe.xbias.xsink_dcoc.msky130_fd_pr__nfet_01v8[id]", "v(xafe.tia,xafe.vrep)",
                  "v(outp_i,outn_i)", "v(outp,outn)"],
-                [time, rise(2e-6, 0.1e-6, 5e-6), rise(12e-6, 3e-6, 0.1), rise(52e-6, 0.5e-6, 0.19), clamp])
+                [time, rise(2e-6, 0.1e-6, 5e-6), rise(12e-6, 3e-6, 0.1), rise(72e-6, 0.5e-6, 0.19), clamp])
     figures = model.wake(str(tmp_path))
     assert figures["wake_bias_us"] == pytest.approx(0.1 * math.log(100), abs=0.02)
     assert figures["wake_tia_us"] == pytest.approx(3 * math.log(100), rel=0.02)

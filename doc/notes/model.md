@@ -32,7 +32,7 @@ The bench (bench/model.py) runs four decks in $SIGNOFF_DIR. Each block is the su
 | offset_v, cm_offset_v | model_conv.sp, operating point at DCOC code 8 | outp - outn, and (outp + outn) / 2 - 0.9 V |
 | dcoc_step_v | model_conv.sp, operating point at each DCOC code | least-squares slope of outp - outn over codes 5 to 11 |
 | pole_conv_hz | model_conv.sp, AC of tia | -3 dB frequency of v(outp, outn) |
-| wake_bias_us, wake_tia_us, wake_sdc_us | model_wake.sp: the whole afe, 100 nA at the highest setting, each enable 10 to 40 us after the one before | 1% settling of the dcoc bias sink current, of tia - vrep and of outp_i - outn_i after each enable |
+| wake_bias_us, wake_tia_us, wake_sdc_us | model_wake.sp: the whole afe, 100 nA at the highest setting, each enable 10 to 60 us after the one before | 1% settling of the dcoc bias sink current, of tia - vrep and of outp_i - outn_i after each enable |
 | clamp_tau_us | model_wake.sp, clamp raised again after 10 us | 1% settling of outp - outn toward zero, over ln 100 |
 
 The noise density is sized at 1 kHz, the frequency of the specification's noise row and of the model's agreement. The TIA's .noise falls from 0.25 pA/rtHz (rms over 100 Hz to 1 kHz) to 0.15 pA/rtHz (10 to 20 kHz) at tt, so a white density sized at 1 kHz overstates the noise above it by up to 1.4 times and understates the flicker below it. It is the TIA's own noise. The level shifter and the converter add their noise in the chain's own .noise bench, which the model leaves out.
@@ -103,4 +103,5 @@ The fault fails the fine_step_min row in the same signoff run, whose smallest st
 | The converter's clip was not found. | The level shifter and the converter stay linear down to tia = 0 V, so only the top of the sweep clips. | The sweep runs from 0 V to the supply, and the clip is taken from the side that clips. |
 | At ss the TIA's pole was not found at the lowest codes. | Where the string is smallest, v(tia, vrep) peaks by up to 3.6 dB near 0.5 to 1 MHz and stays above -3 dB up to 10 MHz. | The AC run goes to 100 MHz, and a response that peaks by more than 1 dB gives its peak frequency. |
 | The first wake-up deck gave a TIA settling time cut short by en_sdc. | At the highest setting the TIA takes about 17 us to settle to 1% because the coarse servo overshoots once. | en_tia now has 40 us before en_sdc. |
+| On the regulated rail the TIA took 36 us to settle at ss, beyond the 32 us that the settling measurement accepts in a 40 us window, and the model bench stopped at ss in the sign-off run of commit f440be4. | The stage currents are lower on the 1.54 V rail, and the coarse servo still overshoots once. | en_tia now has 60 us before en_sdc, and the deck runs to 120 us. |
 | Icarus 13 stopped at elaboration with "Unable to bind variable" on the model's PARAMS. | It cannot pass a parameter on to a string parameter of an instance. | The testbenches take the parameter file as a macro (MODEL_PARAMS). |
