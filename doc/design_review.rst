@@ -195,7 +195,7 @@ These cases were met while the real-number model, the sequencer's testbench and 
 Review of the signed-off design
 -------------------------------
 
-The signed-off design (commit c0bcb8f, extracted core, schematic chain) was run outside the project against cases that a wrist-worn PPG chip meets and that no row covered. Each case below was repaired and now has a row of its own, or a run that shows the repair. Cases 29 and 30 were met while the repairs were made. Unless a case says otherwise, its figures come from the whole sign-off run of commit @RUN@, with the extracted core and every other block as a schematic.
+The signed-off design (commit c0bcb8f, extracted core, schematic chain) was run outside the project against cases that a wrist-worn PPG chip meets and that no row covered. Each case below was repaired and now has a row of its own, or a run that shows the repair. Cases 29 and 30 were met while the repairs were made. Unless a case says otherwise, its figures come from the whole sign-off run of commit 1ee9d30, with the extracted core and every other block as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -210,22 +210,22 @@ The signed-off design (commit c0bcb8f, extracted core, schematic chain) was run 
      - 1 V of AC on avdd with no light: the differential output carried -23.4 dB at coarse 0 and -33.1 dB at coarse 3 (tt, 1 kHz), because iin moved 68 mV/V and vrep 103 mV/V.
      - LED-synchronous supply droop reaches the output
      - A new leaf, regulator, holds a rail at 12/7 of vcm (1.54 V), and tia_core and gain_ctrl run from it, so stage 1, its replica, stage 2, the trip reference and the gate-driver chain no longer see avdd. Its loop is part of pm_amp.
-     - psrr bench (own row psrr, at least 40 dB, dark and lit at every coarse setting with fine 0 and 15): @PSRR@. doc/notes/supply-rejection.md.
+     - psrr bench (own row psrr, at least 40 dB, dark and lit at every coarse setting with fine 0 and 15): worst 46.9 dB at ss, lit, coarse 3 and fine 15; dark at least 79 dB at every corner. doc/notes/supply-rejection.md.
    * - 25
      - 20 pF at iin: pm_tia fell to 32 to 35 degrees and the response peaked by up to 5.0 dB (coarse 0, fine 15, ff), and the noise at 20 kHz rose to 0.320 pA/rtHz (tt).
      - ringing and noise peaking with a real photodiode
      - Cf of 4 pF at every code, and 8 pF more switched in below the top four codes (coarse 2 and 3 with fine 14 and 15), decoded in gain_ctrl. Bandwidth falls from 71 to 27 kHz worst, against the 20 kHz limit.
-     - stab (own row pm_tia_20p): @PM20P@. noise (own row irn_20k_20p): @IRN20P@. bw: @BW@.
+     - stab (own row pm_tia_20p): at least 55.9 degrees (ff). noise (own row irn_20k_20p): at most 0.365 pA/rtHz (ff). bw: at least 27.3 kHz (ss).
    * - 26
      - DCOC step of 6.8 mV at the output against a raw offset of 8.0 mV over 50 samples and up to 11 mV of systematic offset: the trim ended near half a step (3.28 mV worst).
      - the stretch row had little margin
      - DAC LSB of 9/8 of a mirror unit (0.703 uA), base raised so that code 8 still matches the signal follower.
-     - dcoc_range bench (own rows dcoc_step at most 3.5 mV and dcoc_reach at least 8.4 mV, every coarse setting): @DCOC@. trim under 10 mismatch samples: @TRIM@. doc/notes/dcoc-step.md.
+     - dcoc_range bench (own rows dcoc_step at most 3.5 mV and dcoc_reach at least 8.4 mV, every coarse setting): largest step 3.09 mV (ff), smallest reach 13.7 mV (ss). trim under 10 mismatch samples: offset_trim at most 1.33 mV, offset_raw 0.10 to 7.14 mV. doc/notes/dcoc-step.md.
    * - 27
      - Sequencer power-down at ss: the delay cells' pfet_01v8_hvt of W 0.42, L 0.5 fails BSIM4's check at ss (Pclm = -0.145 in the kit's combined library), and the gate netlist read 0.52 uA at ss and 3.5 uA at ss and 85 C.
      - standby at slow corners could not be trusted
      - Nine dlymetal6s6s_1, three for each clear, whose devices pass the check at tt, ss and ff. ``make cell-models`` checks every cell of the gate netlist in plain ngspice.
-     - pd bench (own row chip_standby, now at ss and ff): @STANDBY@. seq_order at ss: clamp, en_sdc, en_tia and en_bias fall 1.41, 2.99, 4.83 and 6.80 ns after pd_n. seq_flow: @FLOW@. doc/notes/seq-delay-cells.md.
+     - pd bench (own row chip_standby, now at ss and ff): 0.62 nA at ss and 7.92 nA at ff, limit 50 nA. seq_order at ss: clamp, en_sdc, en_tia and en_bias fall 1.41, 2.99, 4.83 and 6.80 ns after pd_n. seq_flow: setup slack 995.9 ns (slow) and 998.9 ns (fast), hold slack 0.705 ns (slow) and 0.211 ns (fast), no router violation. doc/notes/seq-delay-cells.md.
    * - 28
      - 1 kHz on avdd with the light near the top of the linear range: vg - iin and the ladder current carried avdd into R, and the output rejected the ripple by only 12.0 to 16.4 dB (tt).
      - supply rejection under light
@@ -235,9 +235,9 @@ The signed-off design (commit c0bcb8f, extracted core, schematic chain) was run 
      - Wake-up at ss on the regulated rail: the lower stage currents halved the loop gain of the TIA, the lit bandwidth at the highest setting fell to 13.5 kHz, and the output stood 1.03% from its final value at ready.
      - would miss settle at ss
      - Stage 2 of tia_core is now a 1/20 copy of stage 1 (half as many fingers in series), with twice the current at the same trip point. Halving Cc instead dropped pm_tia_20p to 41.8 degrees at ff.
-     - chip bench: @SETTLE@.
+     - chip bench: settle at most 0.161 % (ss), wake 61.25 us, chip_high at least 125.8 dBohm.
    * - 30
      - 20 pF at iin at the fine codes between 0 and 15: with the Cf switched by coarse1 alone, coarse 2 and 3 at fine 8 to 13 kept only 39 to 47 degrees, because the rows held fine 0 and 15 only.
      - ringing at the middle codes with a real photodiode
      - The wide Cf at every code but the top four, and 12 pF in all where it is wide (three recorded attempts in doc/notes/tia-20p.md).
-     - stab_codes bench (own row pm_tia_20p_codes, fine 1 to 14 at every coarse setting): @PMCODES@.
+     - stab_codes bench (own row pm_tia_20p_codes, fine 1 to 14 at every coarse setting): at least 50.9 degrees (ff), 52.8 (tt) and 54.8 (ss).

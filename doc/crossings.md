@@ -12,6 +12,8 @@ CI holds every row at three corners: tt (1.8 V, 27 C), ss (1.7 V, -20 C, resisto
 
 These corners are defined in bench/crossings.toml, which includes signoff/turia.toml and adds them as its own `[[corner]]` entries. It lies outside signoff/, so CI never runs it.
 
+The results below come from a design before the regulated rail of tia_core and gain_ctrl, the 1/20 stage 2, the switched Cf and the finer DCOC step. The crossings have not been run again since those changes, so they stand for that earlier design only. `make crossings` now also runs the psrr bench.
+
 ## Running the crossings
 
 You run every crossing with:
