@@ -225,7 +225,7 @@ The signed-off design (commit c0bcb8f, extracted core, schematic chain) was run 
      - Sequencer power-down at ss: the delay cells' pfet_01v8_hvt of W 0.42, L 0.5 fails BSIM4's check at ss (Pclm = -0.145 in the kit's combined library), and the gate netlist read 0.52 uA at ss and 3.5 uA at ss and 85 C.
      - standby at slow corners could not be trusted
      - Nine dlymetal6s6s_1, three for each clear, whose devices pass the check at tt, ss and ff. ``make cell-models`` checks every cell of the gate netlist in plain ngspice.
-     - pd bench (own row chip_standby, now at ss and ff): 0.62 nA at ss and 7.92 nA at ff, limit 50 nA. seq_order at ss: clamp, en_sdc, en_tia and en_bias fall 1.41, 2.99, 4.83 and 6.80 ns after pd_n. seq_flow: setup slack 995.9 ns (slow) and 998.9 ns (fast), hold slack 0.705 ns (slow) and 0.211 ns (fast), no router violation. doc/notes/seq-delay-cells.md.
+     - pd bench (own row chip_standby, now at ss and ff): 0.62 nA at ss and 7.92 nA at ff, limit 50 nA. ``signoff sim signoff/turia.toml seq_order --corner ss`` on commit f9a9d2b: clamp rises and en_sdc, en_tia and en_bias fall 1.41, 2.99, 4.86 and 6.79 ns after pd_n. seq_flow: setup slack 995.9 ns (slow) and 998.9 ns (fast), hold slack 0.705 ns (slow) and 0.211 ns (fast), no router violation. doc/notes/seq-delay-cells.md.
    * - 28
      - 1 kHz on avdd with the light near the top of the linear range: vg - iin and the ladder current carried avdd into R, and the output rejected the ripple by only 12.0 to 16.4 dB (tt).
      - supply rejection under light
