@@ -42,7 +42,7 @@ Every figure below comes from one whole `signoff run signoff/turia.toml` (kind m
 | cm_mismatch | the same under mismatch, 10 samples | at most 10 mV | 5.08 mV | tt | extracted core, schematic chain |
 | pm_tia | TIA loop margin, 8 settings | at least 50 deg | 75.1 deg | ff | extracted core, schematic chain |
 | pm_amp | gate driver, coarse servo, vtrip0 buffer, regulator and both converter op-amps, 8 settings each | at least 50 deg | 58.5 deg | ss | extracted core, schematic chain |
-| model | real-number model against a whole-chain AC run, 8 settings | at most 0.5 dB | @MODEL@ | @MODELCORNER@ | model against extracted core, schematic chain |
+| model | real-number model against a whole-chain AC run, 8 settings | at most 0.5 dB | 0.309 dB | ss | model against extracted core, schematic chain |
 | seq_bench | failures of the sequencer's self-checking testbench around the model | 0 | 0 | none | RTL and model |
 | seq_reset | unknown outputs after pd_n low, RTL and gate netlist | 0 | 0 and 0 | none | RTL and gate netlist |
 | seq_setup | setup slack of the routed sequencer, 5% derate | at least 0 ns | 995.9 ns | slow Liberty | routed sequencer |
