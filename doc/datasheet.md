@@ -180,7 +180,7 @@ The long records on the model (linearity, a noise spectrum and the DCOC trim ove
 
 ## Layout
 
-The TIA core is drawn in Magic from the kit's device generators (layout/tia_core.tcl), with the first stage, its load and the replica in a common-centroid group and the string in an isolated p-well. It is 14,750 um2, with zero DRC errors and an LVS match in the same CI run. The rest of the analog chain is schematic.
+The TIA core is drawn in Magic from the kit's device generators (layout/tia_core.tcl), with the first stage, its load and the replica in a common-centroid group and the string in an isolated p-well. It is 22,448 um2, with zero DRC errors and an LVS match in the same CI run. It and gain_ctrl run from a rail that the regulator holds at 12/7 of vcm. The rest of the analog chain is schematic.
 
 ![TIA core layout](tia_core_layout.png)
 

@@ -6,7 +6,7 @@ The TIA core is drawn by layout/tia_core.tcl, a Magic script that places every d
 
 ## Floorplan
 
-The cell is 330.4 um by 58.4 um (19,290 um2). It holds two rows of transistors and, to the right of the upper row, the feedback string and the three capacitors.
+The cell covers 22,448 um2 (signoff's area figure in the CI run of commit 1ee9d30). It holds two rows of transistors and, to the right of the upper row, the feedback string and the three capacitors.
 
 | region | contents, from left to right |
 |---|---|
