@@ -111,13 +111,18 @@ def loop_margin(folder, loop, tag, forward, driver, probe):
     return phase_margin_deg(freq, gain)
 
 
+def tia_margin(folder, loop, tag):
+    """Margin of the TIA loop, broken at iin, from the runs named loop and tag."""
+    return loop_margin(folder, loop, tag, "v(iin)", "v(fb)", "i(vprobe_tia)")
+
+
 def stab(folder):
     for coarse, fine in SETTINGS:
         tag = f"c{coarse}_f{fine}"
-        report("pm_tia_deg", loop_margin(folder, "tia", tag, "v(iin)", "v(fb)", "i(vprobe_tia)"))
+        report("pm_tia_deg", tia_margin(folder, "tia", tag))
     for coarse, fine in SETTINGS:
         tag = f"c{coarse}_f{fine}"
-        report("pm_tia_20p_deg", loop_margin(folder, "tia20p", tag, "v(iin)", "v(fb)", "i(vprobe_tia)"))
+        report("pm_tia_20p_deg", tia_margin(folder, "tia20p", tag))
     for coarse, fine in SETTINGS:
         tag = f"c{coarse}_f{fine}"
         report("pm_amp_deg", loop_margin(folder, "drv", tag, "v(drv_in)", "v(drv_fb)", "i(vprobe_drv)"))
@@ -133,7 +138,7 @@ def stab_codes(folder):
     for coarse in range(4):
         for fine in range(1, 15):
             tag = f"c{coarse}_f{fine}"
-            report("pm_tia_20p_deg", loop_margin(folder, "tia20p", tag, "v(iin)", "v(fb)", "i(vprobe_tia)"))
+            report("pm_tia_20p_deg", tia_margin(folder, "tia20p", tag))
 
 
 def cm(folder):
