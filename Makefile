@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/turia.toml
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
 .PHONY: all whole-chip test unit signoff layout layout-png flow flow-png chip review review-iin review-op \
@@ -21,22 +22,25 @@ build/seq_cells.spice:
 		{ echo "no sky130_fd_sc_hd SPICE under $(PDK_ROOT)"; exit 1; }
 	echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > $@
 
-# tia_core layout from the kit's device generators, checked by Magic's DRC
+# drawn blocks from the kit's device generators, each checked by Magic's DRC
+# Every layout/BLOCK.tcl but the shared primitives is one block.
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := $(filter-out primitives,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 LAYOUT := build/layout/tia_core.gds
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/tia_core.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null > build/layout/magic.log 2>&1 || \
-		{ tail -n 40 build/layout/magic.log; echo "make layout: Magic failed or found DRC errors, see build/layout/magic.log"; rm -f $@; exit 1; }
-	@grep -q "tia_core layout: DRC clean" build/layout/magic.log || \
-		{ echo "make layout: Magic did not report a clean DRC, see build/layout/magic.log"; rm -f $@; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || \
+		{ tail -n 40 build/layout/$*.log; echo "make layout: Magic failed or found DRC errors in $*, see build/layout/$*.log"; rm -f $@; exit 1; }
+	@grep -q "^$* layout: DRC clean" build/layout/$*.log || \
+		{ echo "make layout: Magic did not report a clean DRC for $*, see build/layout/$*.log"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "make layout: $@ was not written"; exit 1; }
-	@echo "make layout: wrote $@ and build/layout/tia_core.mag"
+	@echo "make layout: wrote $@ and build/layout/$*/$*.mag"
 
 # picture of the drawn core for the docs
 RENDER_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
@@ -62,7 +66,7 @@ flow-png: $(FLOW_GDS)
 WHOLE_CHIP := chip chip_low power pd pd_stopped
 WHOLE_CORNER ?= tt
 
-whole-chip: seq build/seq_cells.spice $(LAYOUT)
+whole-chip: seq build/seq_cells.spice $(LAYOUTS)
 	@echo "make: running $(words $(WHOLE_CHIP)) whole-chip benches at $(WHOLE_CORNER) in parallel: $(WHOLE_CHIP)"
 	@echo "make: each takes 3 to 7 minutes; their logs are in build/whole/BENCH.log"
 	@$(MAKE) --no-print-directory -j $(words $(WHOLE_CHIP)) $(addprefix build/whole/,$(addsuffix .done,$(WHOLE_CHIP)))
@@ -117,7 +121,7 @@ review-pulse: seq build/seq_cells.spice
 	$(SIGNOFF) sim $(CONFIG) review_pulse --corner tt
 
 # order of the enable clears at power-down, slow and fast corners
-review-order: seq build/seq_cells.spice $(LAYOUT)
+review-order: seq build/seq_cells.spice $(LAYOUTS)
 	for corner in ss ff; do \
 		$(SIGNOFF) sim $(CONFIG) seq_order --corner $$corner -j 1 --out build/seq_order/$$corner || exit 1; \
 	done
@@ -179,8 +183,10 @@ unit:
 signoff: seq build/seq_cells.spice layout
 	@echo "open items in signoff/pending:"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "  none listed"; fi
-	$(SIGNOFF) run signoff/tia_core.toml
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
+		echo "make signoff: $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || { status=1; echo "make signoff: $$config did not pass"; }; \
+	done; exit $$status
 
 test: unit signoff
 

@@ -28,4 +28,14 @@ Cw_ref ref_ls vss 20f
 Cw_outp outp_i vss 15f
 Cw_outn outn_i vss 15f
 Cw_vcm vcm vss 30f
+
+* estimated routes from the bias mirrors to their blocks and from the clamp to the pins
+Cw_ibp_gc ibp_gc vss 40f
+Cw_ibn_gc ibn_gc vss 40f
+Cw_ibn_dcoc ibn_dcoc vss 40f
+Cw_ibp_opp ibp_opp vss 40f
+Cw_ibp_opn ibp_opn vss 40f
+Cw_ibp_reg ibp_reg vss 40f
+Cw_outp_pin outp vss 50f
+Cw_outn_pin outn vss 50f
 .ends afe

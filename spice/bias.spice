@@ -10,7 +10,6 @@ xsw_in ndiode en ibias vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=
 xdiode_a ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 5 uA at about 0.2 V overdrive
 xdiode_b ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit for the 10 uA input
 xoff_n ndiode en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ grounds the mirror gate in power-down
-cwire_n ndiode vss 20f $ wire load, gate line along the NMOS row
 
 * NMOS sinks
 xsink_gc ibn_gc ndiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, half the input; no cascode, the pin sits at 0.6 V
@@ -21,7 +20,6 @@ xsink_feed pdiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16
 xhdr_diode psrc_diode en_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ header, about 10 mV at 5 uA
 xpdiode pdiode pdiode psrc_diode avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, 5 uA at about 0.25 V overdrive
 xoff_p pdiode en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts the mirror gate to avdd in power-down
-cwire_p pdiode vss 20f $ wire load, gate line along the PMOS row
 
 * PMOS sources
 xhdr_gc psrc_gc en_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ header, matches the diode header drop
@@ -35,13 +33,5 @@ xsource_opn ibp_opn pdiode psrc_opn avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=
 
 xhdr_reg psrc_reg en_n avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ header
 xsource_reg ibp_reg pdiode psrc_reg avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, the regulator's tail
-
-* output wire loads
-cwire_gc ibp_gc vss 40f $ wire load, route to gain_ctrl
-cwire_ngc ibn_gc vss 40f $ wire load, route to gain_ctrl
-cwire_dcoc ibn_dcoc vss 40f $ wire load, route to dcoc
-cwire_opp ibp_opp vss 40f $ wire load, route to the SDC op-amps
-cwire_opn ibp_opn vss 40f $ wire load, route to the SDC op-amps
-cwire_reg ibp_reg vss 40f $ wire load, route to the regulator
 
 .ends bias

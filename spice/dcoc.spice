@@ -62,9 +62,4 @@ xfol_ref drain_ref vrep ref_ls ref_ls sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 nf
 * followers would carry current from vcm through the converter resistors.
 xsw_sig drain_sig en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 mV at 40 uA, long L for leakage
 xsw_ref drain_ref en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of xsw_sig
-
-* wire load
-cwire_sig sig_ls vss 30f
-cwire_ref ref_ls vss 30f
-cwire_bias ibn vss 50f
 .ends dcoc

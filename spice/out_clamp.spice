@@ -37,8 +37,4 @@ xshunt_p_n outp shunt_on vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xshunt_p_p outp shunt_n vcm avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only holds 2 pF at vcm
 xshunt_n_n outn shunt_on vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xshunt_p_n
 xshunt_n_p outn shunt_n vcm avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xshunt_p_p
-
-* wire load
-cwire_outp outp vss 50f
-cwire_outn outn vss 50f
 .ends out_clamp
