@@ -42,11 +42,12 @@ build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@test -s $@ || { echo "make layout: $@ was not written"; exit 1; }
 	@echo "make layout: wrote $@ and build/layout/$*/$*.mag"
 
-# picture of the drawn core for the docs
+# pictures of the drawn core and of every drawn block for the docs
 RENDER_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 
-layout-png: $(LAYOUT)
+layout-png: $(LAYOUTS)
 	$(RENDER_PYTHON) scripts/render_layout.py $(LAYOUT) doc/tia_core_layout.png tia_core 1600
+	$(RENDER_PYTHON) scripts/render_layout.py --tile doc/layout.png 1600 $(LAYOUTS)
 
 # sequencer through the stock OpenROAD flow, run folder build/flow
 FLOW_GDS := build/flow/results/sky130hd/turia_seq/base/6_final.gds
@@ -107,13 +108,14 @@ review-iin:
 		sed -n '/current_na/,/^$$/p' build/signoff/turia.sim.review_iin/spec/review_iin/$$corner/run.log || exit 1; \
 	done
 
+# review_op and review_dcoc read device currents, which only the schematics name
 review-op:
-	$(SIGNOFF) sim $(CONFIG) review_op --corner ss
+	$(SIGNOFF) sim $(CONFIG) review_op --corner ss --schematic
 	grep -h -e "^coarse" -e " = " build/signoff/turia.sim.review_op/spec/review_op/ss/run.log
 
 review-dcoc:
 	for corner in ss ff; do \
-		$(SIGNOFF) sim $(CONFIG) review_dcoc --corner $$corner; \
+		$(SIGNOFF) sim $(CONFIG) review_dcoc --corner $$corner --schematic; \
 		sed -n '/Index/,/^$$/p' build/signoff/turia.sim.review_dcoc/spec/review_dcoc/$$corner/run.log || exit 1; \
 	done
 

@@ -138,7 +138,7 @@ def converter(folder, tia_level):
 def wake(folder):
     table, path = load(folder, "wake.dat")
     time = column(table, "time", path)
-    signals = {"bias": "@m.xafe.xbias.xsink_dcoc.msky130_fd_pr__nfet_01v8[id]", "tia": "v(xafe.tia,xafe.vrep)",
+    signals = {"bias": "v(xafe.xbias.ndiode)", "tia": "v(xafe.tia,xafe.vrep)",
                "sdc": "v(outp_i,outn_i)", "clamp": "v(outp,outn)"}
     times = {block: settle_time(time, column(table, signal, path), *WAKE_WINDOWS[block])
              for block, signal in signals.items()}

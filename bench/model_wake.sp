@@ -43,8 +43,8 @@ Xafe avdd 0 iin iin drive drive servo servo trip trip reg reg ibias vcm coarse0 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save @m.xafe.xbias.xsink_dcoc.msky130_fd_pr__nfet_01v8[id] xafe.tia xafe.vrep outp_i outn_i outp outn
+save xafe.xbias.ndiode xafe.tia xafe.vrep outp_i outn_i outp outn
 tran 20n 120u 0 20n
-wrdata wake.dat @m.xafe.xbias.xsink_dcoc.msky130_fd_pr__nfet_01v8[id] v(xafe.tia,xafe.vrep) v(outp_i,outn_i) v(outp,outn)
+wrdata wake.dat v(xafe.xbias.ndiode) v(xafe.tia,xafe.vrep) v(outp_i,outn_i) v(outp,outn)
 .endc
 .end

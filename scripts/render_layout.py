@@ -1,6 +1,8 @@
-"""Generates doc/tia_core_layout.png from build/layout/tia_core.gds, and
-doc/turia_seq_layout.png from the flow's 6_final.gds. Usage:
+"""Generates doc/tia_core_layout.png from build/layout/tia_core.gds,
+doc/turia_seq_layout.png from the flow's 6_final.gds, and doc/layout.png from
+every drawn block placed side by side. Usage:
     render_layout.py GDS PNG TOP WIDTH [--no-text]
+    render_layout.py --tile PNG WIDTH GDS [GDS ...]
 """
 
 import os
@@ -26,7 +28,47 @@ LAYERS = [
 ]
 
 
+GAP_UM = 20.0
+
+
+def tile(gds_files, out_gds):
+    """Place the top cell of each GDS in one row, in the order given, under a top cell drawn_blocks."""
+    tiled = db.Layout()
+    tiled.dbu = 0.001
+    top = tiled.create_cell("drawn_blocks")
+    x = 0.0
+    for gds in gds_files:
+        if not os.path.isfile(gds):
+            raise ValueError(f"{gds} is missing; build it first")
+        block = db.Layout()
+        block.read(gds)
+        tops = block.top_cells()
+        if len(tops) != 1:
+            raise ValueError(f"{gds} has {len(tops)} top cells, expected one")
+        cell = tiled.create_cell(tops[0].name)
+        cell.copy_tree(tops[0])
+        box = cell.dbbox()
+        shift = db.DCplxTrans(1.0, 0, False, x - box.left, -box.bottom)
+        top.insert(db.DCellInstArray(cell.cell_index(), shift))
+        print(f"render_layout: {tops[0].name} {box.width():.1f} um x {box.height():.1f} um at x = {x:.1f} um")
+        x += box.width() + GAP_UM
+    tiled.write(out_gds)
+    return out_gds
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "--tile":
+        if len(argv) < 5 or not argv[3].isdigit():
+            print("usage: render_layout.py --tile PNG WIDTH GDS [GDS ...]", file=sys.stderr)
+            return 1
+        png, width, gds_files = argv[2], argv[3], argv[4:]
+        out_gds = os.path.join(os.path.dirname(gds_files[0]), "drawn_blocks.gds")
+        try:
+            tile(gds_files, out_gds)
+        except (ValueError, RuntimeError) as error:
+            print(f"render_layout: {error}", file=sys.stderr)
+            return 1
+        return main([argv[0], out_gds, png, "drawn_blocks", width, "--no-text"])
     options = [arg for arg in argv[1:] if arg.startswith("--")]
     args = [arg for arg in argv[1:] if not arg.startswith("--")]
     if len(args) != 4 or not args[3].isdigit() or set(options) - {"--no-text"}:

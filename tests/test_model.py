@@ -156,9 +156,9 @@ def test_wake_times(tmp_path):
 
     clamp = np.where(time < 112e-6, 0.2, 0.2 * np.exp(-np.maximum(time - 112e-6, 0) / 50e-9))
     write_table(tmp_path / "wake.dat",
-                ["time", "@m.xafe.xbias.xsink_dcoc.msky130_fd_pr__nfet_01v8[id]", "v(xafe.tia,xafe.vrep)",
+                ["time", "v(xafe.xbias.ndiode)", "v(xafe.tia,xafe.vrep)",
                  "v(outp_i,outn_i)", "v(outp,outn)"],
-                [time, rise(2e-6, 0.1e-6, 5e-6), rise(12e-6, 3e-6, 0.1), rise(72e-6, 0.5e-6, 0.19), clamp])
+                [time, rise(2e-6, 0.1e-6, 0.6), rise(12e-6, 3e-6, 0.1), rise(72e-6, 0.5e-6, 0.19), clamp])
     figures = model.wake(str(tmp_path))
     assert figures["wake_bias_us"] == pytest.approx(0.1 * math.log(100), abs=0.02)
     assert figures["wake_tia_us"] == pytest.approx(3 * math.log(100), rel=0.02)

@@ -8,7 +8,7 @@ The model advances in steps of Δt = 20 ns. Each state x moves toward its target
 
 | state | target | time constant |
 |---|---|---|
-| bias level b | 1 while en_bias is high, else 0 at once | wake_bias_us |
+| bias level b | 1 while en_bias is high, else 0 at once | wake_bias_us (the NMOS mirror gate of bias settling to 1%) |
 | TIA level t | b while en_tia is high, else 0 at once | wake_tia_us |
 | converter level s | t while en_sdc is high, else 0 at once | wake_sdc_us |
 | v_tia (tia - vrep) | t · r_string_ohm[code] · (iin + i_n) | pole_tia_hz[code] |
@@ -32,7 +32,7 @@ The bench (bench/model.py) runs four decks in $SIGNOFF_DIR. Each block is the su
 | offset_v, cm_offset_v | model_conv.sp, operating point at DCOC code 8 | outp - outn, and (outp + outn) / 2 - 0.9 V |
 | dcoc_step_v | model_conv.sp, operating point at each DCOC code | least-squares slope of outp - outn over codes 5 to 11 |
 | pole_conv_hz | model_conv.sp, AC of tia | -3 dB frequency of v(outp, outn) |
-| wake_bias_us, wake_tia_us, wake_sdc_us | model_wake.sp: the whole afe, 100 nA at the highest setting, each enable 10 to 60 us after the one before | 1% settling of the dcoc bias sink current, of tia - vrep and of outp_i - outn_i after each enable |
+| wake_bias_us, wake_tia_us, wake_sdc_us | model_wake.sp: the whole afe, 100 nA at the highest setting, each enable 10 to 60 us after the one before | 1% settling of the NMOS mirror gate of bias, of tia - vrep and of outp_i - outn_i after each enable |
 | clamp_tau_us | model_wake.sp, clamp raised again after 10 us | 1% settling of outp - outn toward zero, over ln 100 |
 
 The noise density is sized at 1 kHz, the frequency of the specification's noise row and of the model's agreement. The TIA's .noise falls from 0.25 pA/rtHz (rms over 100 Hz to 1 kHz) to 0.15 pA/rtHz (10 to 20 kHz) at tt, so a white density sized at 1 kHz overstates the noise above it by up to 1.4 times and understates the flicker below it. It is the TIA's own noise. The level shifter and the converter add their noise in the chain's own .noise bench, which the model leaves out.
