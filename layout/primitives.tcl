@@ -178,13 +178,10 @@ proc mim {name w l x y} {
     return [place $name $x $y]
 }
 
-# Check the top cell, write build/layout/CELL.gds and its .mag views into build/layout/CELL,
+# Write build/layout/CELL.gds and its .mag views into build/layout/CELL, then check the top cell
 # and return the DRC error count.
 proc write_layout {cell} {
     select top cell
-    drc check
-    drc catchup
-    set errors [drc list count total]
     set root [pwd]
     file mkdir build/layout/$cell
     cd build/layout
@@ -192,7 +189,13 @@ proc write_layout {cell} {
     cd $cell
     writeall force
     cd $root
-    return $errors
+
+    # Check with the full rules, as sign-off does, because the default style leaves out latch-up
+    # spacing. Switch only after writing, since a change of style drops the poly resistor marker.
+    drc style drc(full)
+    drc check
+    drc catchup
+    return [drc list count total]
 }
 
 # Run the procedure build of a layout script and stop Magic with a clear verdict.
