@@ -6,7 +6,7 @@ xinv_p en_n en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 xinv_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, long L for leakage
 
 * header
-xhdr src en_n avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 45 uA through about 20 mV
+xhdr src en_n avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 45 uA through about 20 mV, four fingers as drawn
 
 * bias from the 5 uA source
 xbias ibp ibp vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA unit, moderate inversion
@@ -18,8 +18,8 @@ xin_n stage1_d inn tail vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=58 as=58 
 xin_p stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ twin of xin_n
 
 * load mirror
-xload_d stage1_d stage1_d src avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, L 4 for 1/f noise
-xload_o stage1 stage1_d src avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of xload_d
+xload_d stage1_d stage1_d src avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 5 uA, L 4 for 1/f noise, two fingers interdigitated with xload_o
+xload_o stage1 stage1_d src avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ twin of xload_d
 
 * output stage
 xout_p out stage1 src avdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ W/L 14 at L 1 matches the load Vsg at 35 uA, gm for the second pole
