@@ -79,10 +79,10 @@ The short benches were run at five crossing corners outside CI on an earlier des
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the sequencer, draws the core and runs the five whole-chip benches (chip, chip_low, power, pd, pd_stopped) at tt in parallel, printing each bench as it starts and ends with its figures; about 5 minutes on 5 cores (`WHOLE_CORNER=ss make` for another corner) |
-| `make test` | the CI check: the own tests (pytest), the tia_core layout, then `signoff run` whole on signoff/tia_core.toml and signoff/turia.toml |
-| `make layout` | draws tia_core in Magic from layout/tia_core.tcl into build/layout/tia_core.gds and .mag, and stops on any Magic or DRC error |
-| `make layout-png` | renders doc/tia_core_layout.png from the GDS with the klayout Python module |
+| `make` | synthesises the sequencer, draws the layouts and runs the five whole-chip benches (chip, chip_low, power, pd, pd_stopped) at tt in parallel, printing each bench as it starts and ends with its figures; about 5 minutes on 5 cores (`WHOLE_CORNER=ss make` for another corner) |
+| `make test` | the CI check: the own tests (pytest), the layouts, then `signoff run` whole on every block configuration in signoff/ and last on signoff/turia.toml |
+| `make layout` | draws every block of layout/ in Magic (tia_core, bias, dcoc, sdc_opamp, sdc_res, out_clamp) into build/layout/BLOCK.gds and build/layout/BLOCK/, and stops on any Magic error or any error of Magic's full DRC rules; `make build/layout/BLOCK.gds` draws one |
+| `make layout-png` | renders doc/tia_core_layout.png and doc/layout.png (every drawn block side by side) from the GDS files with the klayout Python module |
 | `make flow` | takes the sequencer through the stock OpenROAD flow into build/flow and prints its slack at the slow and fast corners and the router's violations (doc/notes/seq-flow.md) |
 | `make flow-png` | renders doc/turia_seq_layout.png from the routed sequencer's GDS |
 | `make review` | the review runs of the design review, outside CI (DC sweep of the input, operating points at ss, follower slope, short pd_n pulse, order of the enable clears at ss and ff) |
@@ -107,15 +107,15 @@ The build also needs ngspice, Yosys (with read_slang), Icarus Verilog 13, Magic,
 
 | folder | contents |
 |---|---|
-| spice | one block a file: bias, regulator, tia_core, gain_ctrl, dcoc, sdc_opamp, out_clamp; afe, sdc and turia are the levels above them |
+| spice | one block a file: bias, regulator, tia_core, gain_ctrl, dcoc, sdc_opamp, sdc_res, out_clamp; afe, sdc and turia are the levels above them |
 | rtl | the sequencer turia_seq.sv, its Yosys script and make fragment |
 | flow | the OpenROAD-flow-scripts configuration, constraints and run script of the sequencer |
 | tb | the sequencer's testbench and reset test, and seq_sim.py, which compiles and runs them in Icarus for the benches seq_bench and seq_reset |
-| layout | tia_core.tcl, the Magic script that draws the TIA core |
+| layout | one Magic script for each drawn block and primitives.tcl, the drawing procedures that they share |
 | scripts | verilog_to_spice.py, which turns the gate netlist into a SPICE subcircuit of kit cells, cell_models.py, which checks the kit cells' models at every corner, render_layout.py, which draws the pictures of the two layouts, plots.py and datasheet_tables.py, which make the datasheet's plots and tables from one run |
 | bench | ngspice testbenches, their frames, and post.py and measure.py, which turn the written tables into figures; model.py and model_records.py drive the model bench and the records |
 | model | the real-number model turia_model.sv, its Icarus testbenches and the generated tt parameters |
-| signoff | turia.toml, the copy of the locked limits, tia_core.toml with its own limits, and pending |
+| signoff | turia.toml, the copy of the locked limits, one configuration of each drawn block with its own limits, and pending |
 | tests | tests of the own measurement and netlist code, with their inputs in tests/cases and the planted faults in tests/faults |
 | doc | the datasheet with its plots in doc/plots, the design review, the model records and the design notes |
 

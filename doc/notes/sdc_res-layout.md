@@ -2,6 +2,10 @@
 
 The converter's resistor network is drawn by layout/sdc_res.tcl, a Magic script that places the eight res_high_po_0p69 resistors as one array from the kit's generator and the four MIMs from theirs, and wires them with hand-placed rectangles and vias. `make build/layout/sdc_res.gds` runs it in batch and writes build/layout/sdc_res.gds and build/layout/sdc_res/sdc_res.mag.
 
+## The network as a leaf
+
+The resistors and MIMs were moved out of the parent sdc.spice into the leaf sdc_res, so that a layout can reach them, and sdc.spice now instantiates sdc_res and the two op-amps. The wire loads between the network and the op-amps stay in sdc.spice. `signoff sim signoff/turia.toml cm stab --corner tt` gave the same nominal figures before the move (commit ac74fd1) and after it (commit 926289b, which also took the estimated wire loads out of bias, dcoc and out_clamp), both with the extracted core and every other block from its schematic: cm 2.422 to 2.505 mV, pm_tia 77.42 to 85.52 deg, pm_tia_20p 61.51 to 79.34 deg and pm_amp 63.31 to 112.9 deg. The mismatch samples of cm_mismatch were drawn anew, because the devices are numbered in another order, and gave 4.43 mV worst after the move against 5.08 mV before.
+
 ## Floorplan
 
 The cell covers 10,539 um2 (82.0 by 128.6 um). The resistor array sits on the left in a ring of p taps tied to vss, and the four MIMs stand in a column on its right.

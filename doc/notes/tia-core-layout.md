@@ -1,6 +1,6 @@
 # tia_core layout
 
-The TIA core is drawn by layout/tia_core.tcl, a Magic script that places every device from the kit's generators (`magic::gencell sky130::...`) and wires them with hand-placed rectangles and vias. `make layout` runs it in batch and writes build/layout/tia_core.gds and build/layout/tia_core.mag, and `make layout-png` renders doc/tia_core_layout.png from the GDS.
+The TIA core is drawn by layout/tia_core.tcl, a Magic script that places every device from the kit's generators (`magic::gencell sky130::...`) and wires them with hand-placed rectangles and vias. `make layout` runs it in batch and writes build/layout/tia_core.gds and build/layout/tia_core/tia_core.mag, and `make layout-png` renders doc/tia_core_layout.png from the GDS. Its drawing procedures are shared with the other drawn blocks in layout/primitives.tcl (doc/notes/layout-primitives.md).
 
 ![tia_core as drawn](../tia_core_layout.png)
 
