@@ -12,7 +12,8 @@ from measure import (MeasureError, bandwidth_hz, column, crossing_time, dcoc_ste
                      gain_table_steps, harmonic_distortion_dbc, integrated_noise, load, loop_gain, phase_margin_deg,
                      report, supply_rejection_db, transimpedance_db, value_at, window_mean)
 
-SETTINGS = [(coarse, fine) for coarse in range(4) for fine in (0, 15)]
+FINE_CODES = (0, 15)
+SETTINGS = [(coarse, fine) for coarse in range(4) for fine in FINE_CODES]
 THD_INPUT_RMS = 10e-6 / 2 / math.sqrt(2)
 VCM = 0.9
 LIT_LEVEL_MIN = 0.1
@@ -148,10 +149,21 @@ def cm(folder):
         report("cm_err_mv", abs(common - VCM) * 1e3)
 
 
+def run_coarse(name):
+    """Coarse setting of a bench whose row runs each coarse setting apart, as signoff passes it."""
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name} is not set, so the coarse setting of the run is unknown")
+    if value.strip() not in ("0", "1", "2", "3"):
+        raise MeasureError(f"SIGNOFF_{name} = {value!r} is not a coarse setting from 0 to 3")
+    return int(value)
+
+
 def psrr(folder):
     """Rejection of 1 V of avdd ripple at 1 kHz, dark and at the top of the linear range."""
-    for coarse, fine in SETTINGS:
-        tag = f"c{coarse}_f{fine}"
+    run_coarse("PSRR_COARSE")
+    for fine in FINE_CODES:
+        tag = f"f{fine}"
         level_table, level_path = load(folder, f"psrr_{tag}_level.dat")
         level = differential(level_table, level_path)[0]
         if level < LIT_LEVEL_MIN:

@@ -390,12 +390,20 @@ def test_gain_table_bench_garbled_code_fails(tmp_path, monkeypatch, capsys):
 
 # Supply rejection
 
-def write_psrr(folder, dark, lit, level=0.4, settings=post.SETTINGS):
-    for coarse, fine in settings:
-        tag = f"c{coarse}_f{fine}"
+def write_psrr(folder, dark, lit, level=0.4, fines=post.FINE_CODES):
+    for fine in fines:
+        tag = f"f{fine}"
         write_table(folder / f"psrr_{tag}_level.dat", ["a", "v(outp,outn)"], [[1.8], [level]])
         write_complex(folder / f"psrr_{tag}_dark.dat", np.array([1e3]), {"v(outp,outn)": np.array([dark])})
         write_complex(folder / f"psrr_{tag}_lit.dat", np.array([1e3]), {"v(outp,outn)": np.array([lit])})
+
+
+def run_psrr(monkeypatch, capsys, folder, coarse="2"):
+    if coarse is None:
+        monkeypatch.delenv("SIGNOFF_PSRR_COARSE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_PSRR_COARSE", coarse)
+    return run_post(monkeypatch, capsys, folder, "psrr")
 
 
 def test_supply_rejection_known_answer():
@@ -411,32 +419,44 @@ def test_supply_rejection_needs_one_nonzero_point():
         measure.supply_rejection_db(np.array([0.0]))
 
 
-def test_psrr_reports_dark_then_lit_for_every_setting(tmp_path, monkeypatch, capsys):
+def test_psrr_reports_dark_then_lit_for_both_fine_codes(tmp_path, monkeypatch, capsys):
     write_psrr(tmp_path, dark=0.01 - 0.005j, lit=-0.1)
-    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "psrr")
+    status, figures, _ = run_psrr(monkeypatch, capsys, tmp_path)
     assert status == 0
     dark = 20 * math.log10(1 / abs(0.01 - 0.005j))
-    assert figures["psrr_db"] == [pytest.approx(dark, abs=0.01), pytest.approx(20.0)] * len(post.SETTINGS)
+    assert figures["psrr_db"] == [pytest.approx(dark, abs=0.01), pytest.approx(20.0)] * len(post.FINE_CODES)
 
 
 def test_psrr_refuses_a_lit_run_that_stayed_dark(tmp_path, monkeypatch, capsys):
     write_psrr(tmp_path, dark=0.01, lit=0.01, level=0.02)
-    status, _, err = run_post(monkeypatch, capsys, tmp_path, "psrr")
+    status, _, err = run_psrr(monkeypatch, capsys, tmp_path)
     assert status == 1
     assert "lit output" in err
 
 
 def test_psrr_missing_setting_fails(tmp_path, monkeypatch, capsys):
-    write_psrr(tmp_path, dark=0.01, lit=0.01, settings=post.SETTINGS[:-1])
-    status, _, err = run_post(monkeypatch, capsys, tmp_path, "psrr")
+    write_psrr(tmp_path, dark=0.01, lit=0.01, fines=post.FINE_CODES[:-1])
+    status, _, err = run_psrr(monkeypatch, capsys, tmp_path)
     assert status == 1
     assert "no such file" in err
 
 
 def test_psrr_garbled_table_fails(tmp_path, monkeypatch, capsys):
     write_psrr(tmp_path, dark=0.01, lit=0.01)
-    (tmp_path / "psrr_c2_f15_lit.dat").write_text("frequency v(outp,outn) v(outp,outn)\n1e3 0.01 nan?\n")
-    status, _, err = run_post(monkeypatch, capsys, tmp_path, "psrr")
+    (tmp_path / "psrr_f15_lit.dat").write_text("frequency v(outp,outn) v(outp,outn)\n1e3 0.01 nan?\n")
+    status, figures, err = run_psrr(monkeypatch, capsys, tmp_path)
+    assert status == 1
+    assert "unparsed" in err
+
+
+def test_psrr_needs_the_coarse_setting_of_the_run(tmp_path, monkeypatch, capsys):
+    write_psrr(tmp_path, dark=0.01, lit=0.01)
+    status, _, err = run_psrr(monkeypatch, capsys, tmp_path, coarse=None)
+    assert status == 1
+    assert "SIGNOFF_PSRR_COARSE is not set" in err
+    status, _, err = run_psrr(monkeypatch, capsys, tmp_path, coarse="4")
+    assert status == 1
+    assert "not a coarse setting" in err
 
 
 # Loop margins and noise with the large photodiode
@@ -505,8 +525,8 @@ def test_stab_garbled_large_photodiode_run_fails(tmp_path, monkeypatch, capsys):
 
 def test_psrr_off_frequency_fails(tmp_path, monkeypatch, capsys):
     write_psrr(tmp_path, dark=0.01, lit=0.01)
-    write_complex(tmp_path / "psrr_c0_f0_dark.dat", np.array([217.0]), {"v(outp,outn)": np.array([0.01])})
-    status, _, err = run_post(monkeypatch, capsys, tmp_path, "psrr")
+    write_complex(tmp_path / "psrr_f0_dark.dat", np.array([217.0]), {"v(outp,outn)": np.array([0.01])})
+    status, _, err = run_psrr(monkeypatch, capsys, tmp_path)
     assert status == 1
     assert "1 kHz" in err
 

@@ -1,6 +1,6 @@
 # Supply rejection
 
-The differential output is twice sig_ls - ref_ls, and with no light that is twice tia - vrep, where tia equals iin because the string carries no current. With DC light the output is also the light times the string resistance R, which gain_ctrl sets from vg - iin and the ladder current. Ripple on avdd therefore reaches outp - outn by two paths, and the psrr bench (1 V of AC on avdd at 1 kHz, every coarse setting with fine 0 and 15) runs each of them: once dark, and once with the light at the top of the linear range, the first level at which the output passes 0.5 V or its small-signal slope falls 10% under the dark value.
+The differential output is twice sig_ls - ref_ls, and with no light that is twice tia - vrep, where tia equals iin because the string carries no current. With DC light the output is also the light times the string resistance R, which gain_ctrl sets from vg - iin and the ladder current. Ripple on avdd therefore reaches outp - outn by two paths, and the psrr bench (1 V of AC on avdd at 1 kHz, every coarse setting with fine 0 and 15) runs each of them: once dark, and once with the light at the top of the linear range, the first level at which the output passes 0.5 V or its small-signal slope falls 10% under the dark value. The row sets psrr_coarse, so that each coarse setting runs as a bench of its own. At tt the four runs give the same 16 figures as the one run over every setting did (`signoff sim signoff/turia.toml psrr --corner tt`, against the CI run of commit 16c3ee8).
 
 ## Paths found
 
