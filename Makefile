@@ -69,7 +69,7 @@ WHOLE_CORNER ?= tt
 
 whole-chip: seq build/seq_cells.spice $(LAYOUTS)
 	@echo "make: running $(words $(WHOLE_CHIP)) whole-chip benches at $(WHOLE_CORNER) in parallel: $(WHOLE_CHIP)"
-	@echo "make: each takes 3 to 7 minutes; their logs are in build/whole/BENCH.log"
+	@echo "make: each takes up to about 13 minutes; their logs are in build/whole/BENCH.log"
 	@$(MAKE) --no-print-directory -j $(words $(WHOLE_CHIP)) $(addprefix build/whole/,$(addsuffix .done,$(WHOLE_CHIP)))
 	@echo "make: all whole-chip benches finished"
 

@@ -241,3 +241,58 @@ The signed-off design (commit c0bcb8f, extracted core, schematic chain) was run 
      - ringing at the middle codes with a real photodiode
      - The wide Cf at every code but the top four, and 12 pF in all where it is wide (three recorded attempts in doc/notes/tia-20p.md).
      - stab_codes bench (own row pm_tia_20p_codes, fine 1 to 14 at every coarse setting): at least 50.9 degrees (ff), 52.8 (tt) and 54.8 (ss).
+
+Review of the drawn converter path
+----------------------------------
+
+These cases were met while bias, dcoc, sdc_opamp, sdc_res and out_clamp were drawn and their extracted netlists took the place of the schematics in every chain bench. Unless a case says otherwise, its figures come from the whole CI run of commit 16c3ee8, with those five blocks and tia_core extracted (capacitance only) and gain_ctrl and the regulator as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 31
+     - The converter's eight resistors and four MIMs sat in the parent sdc.spice, where no layout could reach them.
+     - the matching that sets the gain and the common mode could not be drawn
+     - A leaf sdc_res holds the network, each resistor as the four series units of L 105.5 um that its array draws (0.8% more resistance on every resistor alike).
+     - ``signoff sim signoff/turia.toml cm stab --corner tt`` before and after the move: the same nominal figures to four digits (doc/notes/sdc_res-layout.md). CI: cm at most 3.08 mV (ff), pm_amp at least 58.3 degrees (ss).
+   * - 32
+     - The first dcoc counted no DRC error in its script, and sign-off's Magic rules found 160 LU.3 errors (p diffusion more than 15 um from an n tap) in the 80 um wide mirror array.
+     - a block that passes its own build fails sign-off, and the array risks latch-up
+     - Every script checks with Magic's full rules; the array has three n-tap columns.
+     - ``signoff run signoff/dcoc.toml``: no DRC error in Magic or KLayout, LVS match.
+   * - 33
+     - With the full rules set before writing, the GDS lost the high-resistance poly marker, and sdc_res and the zero resistor of sdc_opamp extracted as res_generic_po.
+     - LVS fails, and a chain bench on such a netlist would run the converter on resistors a fraction of their value
+     - The layouts are written first and checked after (doc/notes/layout-primitives.md).
+     - ``signoff run signoff/sdc_res.toml`` and ``signoff/sdc_opamp.toml``: LVS match on both.
+   * - 34
+     - The planted Miller placeholder patched only the op-amp's schematic, which the chain no longer simulates once the op-amp is drawn.
+     - the fault would no longer be caught
+     - The patch leaves the Miller MIM at 4 by 4 um in the schematic and the layout alike, so LVS matches and the extracted op-amp carries the slip.
+     - Caught by pm_loop in signoff/sdc_opamp.toml (-35 to -18 degrees) and by pm_amp in signoff/turia.toml, in the CI run.
+   * - 35
+     - The model bench timed the bias wake-up from a device current of bias, which an extracted netlist does not name.
+     - the model bench would stop on a drawn bias
+     - It times the NMOS mirror gate of bias, a net that the extraction keeps.
+     - model row in CI: at most 0.309 dB (ss).
+   * - 36
+     - The extracted dcoc loads sig_ls with 311 fF and ref_ls with 361 fF, against the 30 fF each (plus 20 fF in afe) of the estimates, and ibn with 378 fF against 50 fF.
+     - less bandwidth or margin in the chain than the schematic showed
+     - None needed: every chain row stays met.
+     - CI: bw at least 27.3 kHz (ss), pm_tia at least 75.1 degrees (ff), pm_amp at least 58.3 degrees (ss), settle at most 0.161% (ss).
+   * - 37
+     - Ten mismatch samples on the extracted dcoc alone give DAC steps of 1.21 to 1.78 mV at ref_ls at ff; one passes 1.75 mV (3.5 mV at the output) at the carry from code 7 to code 8.
+     - the DCOC step can pass the 3.5 mV of dcoc_step under mismatch at ff, which the rows judge without mismatch
+     - None yet. The step follows from the sizes of the DAC units, not from their arrangement. The trim under mismatch still ends at most 1.20 mV from zero (tt).
+     - ``signoff sim signoff/dcoc.toml dcoc_step --corner ff --samples 10`` (doc/notes/dcoc-layout.md); offset_trim in CI.
+   * - 38
+     - The extracted blocks carry every finger and dummy as a device of its own (dcoc 285 devices against 33 in its schematic, 60 of them dummies), and the chain benches slowed: thd at tt takes 21.7 s against 8.3 s on the schematics (``signoff sim ... thd --corner tt``), the whole-chip benches 11 to 13 minutes a corner, and psrr, which started last, 18 minutes at tt.
+     - CI took 2,627 s on 8 cores, past its 30 minute aim
+     - psrr runs each coarse setting apart and comes first among the own rows.
+     - The CI time of the landing is in the README.

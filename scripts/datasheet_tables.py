@@ -20,12 +20,12 @@ GENERATOR = "scripts/datasheet_tables.py"
 
 # Source of each bench's figures
 SOURCES = {
-    "model": "model against extracted core",
+    "model": "model against extracted blocks",
     "seq_bench": "RTL and model",
     "seq_reset": "RTL and gate netlist",
     "seq_flow": "routed sequencer",
 }
-DEFAULT_SOURCE = "extracted core, schematic chain"
+DEFAULT_SOURCE = "extracted blocks, schematic gain_ctrl and regulator"
 
 # Corners of the benches that simulate none
 CORNER_TEXT = {
