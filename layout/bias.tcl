@@ -111,9 +111,7 @@ proc build {} {
     }
     mos n_dummy_2 sky130_fd_pr__nfet_01v8 [expr {$x0 + ([llength $n_pattern] + 1) * $pitch}] 0 $n_unit_w $mirror_l 1
     set ring2_x2 [expr {[right n_dummy_2] + 0.7}]
-    ptap_ring $ring2_x1 $n_ring_bottom $ring2_x2 [expr {[ypad n_dummy_1] + 0.85}]
-    ring_tie $ring2_x1 $n_ring_bottom [dict get $tracks vss]
-    ring_tie $ring2_x2 $n_ring_bottom [dict get $tracks vss]
+    tied_ptap $ring2_x1 $n_ring_bottom $ring2_x2 [expr {[ypad n_dummy_1] + 0.85}] [dict get $tracks vss]
     dict lappend reach vss $ring2_x2
     dummy n_dummy_1 $ring2_x1
     dummy n_dummy_2 $ring2_x2

@@ -182,9 +182,7 @@ proc build {} {
     mos xsw_sig $nfet [param xhdr_base cx] 0 4 0.5 1
     mos xsw_ref $nfet [param xhdr_sig cx] 0 4 0.5 1
     set n_x2 [expr {[right xsw_ref] + 0.7}]
-    ptap_ring $x_left $n_ring_bottom $n_x2 [expr {[ypad xsw_sig] + 0.85}]
-    ring_tie $x_left $n_ring_bottom $y_vss
-    ring_tie $n_x2 $n_ring_bottom $y_vss
+    tied_ptap $x_left $n_ring_bottom $n_x2 [expr {[ypad xsw_sig] + 0.85}] $y_vss
 
     # set the risers of the control nets
     set x_en [expr {$x_left - 0.9}]

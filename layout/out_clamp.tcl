@@ -39,9 +39,7 @@ proc switches {side pin_in pin_out x_start} {
     set x_out [expr {$side * $d_ring}]
     set x1 [expr {min($x_in, $x_out)}]
     set x2 [expr {max($x_in, $x_out)}]
-    ptap_ring $x1 $n_ring_bottom $x2 [expr {[ypad $name_n] + 0.85}]
-    ring_tie $x1 $n_ring_bottom $y_vss
-    ring_tie $x2 $n_ring_bottom $y_vss
+    tied_ptap $x1 $n_ring_bottom $x2 [expr {[ypad $name_n] + 0.85}] $y_vss
     tied_nwell $x1 $p_ring_bottom $x2 [expr {[ypad $name_p] + 0.85}] $y_avdd
 
     # take the contacts down, the input inside and vcm outside
@@ -147,9 +145,7 @@ proc build {} {
         dict set risers $net [list $x_riser $name_n $name_p]
         set x [expr {$x_riser + 0.7}]
     }
-    ptap_ring $logic_x1 $n_ring_bottom $logic_x2 [expr {[ypad xinv_series_n] + 0.85}]
-    ring_tie $logic_x1 $n_ring_bottom $y_vss
-    ring_tie $logic_x2 $n_ring_bottom $y_vss
+    tied_ptap $logic_x1 $n_ring_bottom $logic_x2 [expr {[ypad xinv_series_n] + 0.85}] $y_vss
     tied_nwell $logic_x1 $p_ring_bottom $logic_x2 [expr {[ypad nor_series_p] + 0.85}] $y_avdd
 
     # take sources to the rails and every output to its riser

@@ -137,6 +137,13 @@ proc tied_nwell {x1 y1 x2 y2 y} {
     ring_tie $x2 $y1 $y
 }
 
+# draw a ring of p taps and tie both of its sides to the track at y
+proc tied_ptap {x1 y1 x2 y2 y} {
+    ptap_ring $x1 $y1 $x2 $y2
+    ring_tie $x1 $y1 $y
+    ring_tie $x2 $y1 $y
+}
+
 # take a MIM top plate down to a metal2 line: metal4, via3, metal3, via2
 proc top_plate {x y_line cap_y1} {
     rect m4 [expr {$x - 0.5}] [expr {$y_line + 0.8}] [expr {$x + 0.5}] [expr {$cap_y1 + 1.0}]

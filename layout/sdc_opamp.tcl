@@ -66,9 +66,7 @@ proc build {} {
     set x [expr {[right xbias] + 0.8}]
     mos xtail sky130_fd_pr__nfet_01v8 [expr {$x + [width 2 2] / 2}] 0 4 2 2
     set ring_m_x2 [expr {[right xtail] + 0.7}]
-    ptap_ring $ring_m_x1 $n_ring_bottom $ring_m_x2 [expr {[ypad xtail] + 0.85}]
-    ring_tie $ring_m_x1 $n_ring_bottom $y_vss
-    ring_tie $ring_m_x2 $n_ring_bottom $y_vss
+    tied_ptap $ring_m_x1 $n_ring_bottom $ring_m_x2 [expr {[ypad xtail] + 0.85}] $y_vss
 
     sd xinv_n 0 $y_n_a
     sd xinv_n 1 $y_vss
@@ -99,9 +97,7 @@ proc build {} {
     set x [expr {[right pair] + 0.63}]
     mos pair_dummy_2 sky130_fd_pr__nfet_01v8 [expr {$x + [width 2 2] / 2}] 0 10 2 2
     set ring_p_x2 [expr {[right pair_dummy_2] + 0.7}]
-    ptap_ring $ring_p_x1 $n_ring_bottom $ring_p_x2 [expr {[ypad pair] + 0.85}]
-    ring_tie $ring_p_x1 $n_ring_bottom $y_vss
-    ring_tie $ring_p_x2 $n_ring_bottom $y_vss
+    tied_ptap $ring_p_x1 $n_ring_bottom $ring_p_x2 [expr {[ypad pair] + 0.85}] $y_vss
     dummy pair_dummy_1 $ring_p_x1
     dummy pair_dummy_2 $ring_p_x2
 

@@ -94,9 +94,7 @@ proc build {} {
     set last [lindex $units end 0]
     set ring1_x2 [expr {[right $last] + 0.7}]
     set ring1_top [expr {[ypad $first] + 0.85}]
-    ptap_ring $ring1_x1 $n_ring_bottom $ring1_x2 $ring1_top
-    ring_tie $ring1_x1 $n_ring_bottom $y_vss
-    ring_tie $ring1_x2 $n_ring_bottom $y_vss
+    tied_ptap $ring1_x1 $n_ring_bottom $ring1_x2 $ring1_top $y_vss
     dummy $first $ring1_x1
     dummy $last $ring1_x2
     foreach unit $units {
@@ -122,9 +120,7 @@ proc build {} {
     set x [expr {[right sinks] + 0.63}]
     mos sink_dummy_2 sky130_fd_pr__nfet_01v8 [expr {$x + [width $sink_l 2] / 2}] 0 $sink_finger $sink_l 2
     set ring2_x2 [expr {[right sink_dummy_2] + 0.7}]
-    ptap_ring $ring2_x1 $n_ring_bottom $ring2_x2 [expr {[ypad sinks] + 0.85}]
-    ring_tie $ring2_x1 $n_ring_bottom $y_vss
-    ring_tie $ring2_x2 $n_ring_bottom $y_vss
+    tied_ptap $ring2_x1 $n_ring_bottom $ring2_x2 [expr {[ypad sinks] + 0.85}] $y_vss
     dummy sink_dummy_1 $ring2_x1
     dummy sink_dummy_2 $ring2_x2
     for {set k 0} {$k <= $sink_fingers} {incr k} {
@@ -152,9 +148,7 @@ proc build {} {
     set x [expr {[right xn3] + 0.7}]
     mos xnl3 sky130_fd_pr__nfet_01v8 [expr {$x + [width 0.5 4] / 2}] 0 12 0.5 4
     set ring3_x2 [expr {[right xnl3] + 0.7}]
-    ptap_ring $ring3_x1 $n_ring_bottom $ring3_x2 [expr {[ypad xn3] + 0.85}]
-    ring_tie $ring3_x1 $n_ring_bottom $y_vss
-    ring_tie $ring3_x2 $n_ring_bottom $y_vss
+    tied_ptap $ring3_x1 $n_ring_bottom $ring3_x2 [expr {[ypad xn3] + 0.85}] $y_vss
 
     # chain q20 from the outer contacts of xn20 to the middle one of xn21
     sd xn20 1 $y_vss
@@ -175,9 +169,7 @@ proc build {} {
     set ring4_x1 [expr {$ring3_x2 + 1.5}]
     mos xsw_cf sky130_fd_pr__nfet_01v8 [expr {$ring4_x1 + 0.7 + [width 0.5 2] / 2}] 0 4 0.5 2
     set ring4_x2 [expr {[right xsw_cf] + 0.7}]
-    ptap_ring $ring4_x1 $n_ring_bottom $ring4_x2 [expr {[ypad xsw_cf] + 0.85}]
-    ring_tie $ring4_x1 $n_ring_bottom $y_vss
-    ring_tie $ring4_x2 $n_ring_bottom $y_vss
+    tied_ptap $ring4_x1 $n_ring_bottom $ring4_x2 [expr {[ypad xsw_cf] + 0.85}] $y_vss
     sd xsw_cf {0 2} $y_n_b
     sd xsw_cf 1 $y_n_a
     gate xsw_cf 0 1 $y_gate1
