@@ -22,7 +22,7 @@ The transimpedance is twice the resistance of the string, because the converter 
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/turia.toml` (kind models), made by `.ci/run` on a clean clone of commit 16c3ee8, which ended SIGNOFF PASS with every row met and all three planted faults caught. doc/datasheet.md gives the min, typical and max of each row from the same run. "Six blocks extracted" means that every chain bench simulated tia_core, bias, dcoc, sdc_opamp, sdc_res and out_clamp as extracted from their layouts (capacitance only). gain_ctrl, the regulator and the sequencer's kit cells were simulated from their schematics with junction areas and estimated wire loads, and so were the routes between the blocks. Each figure is the worst value over the corners that its row names: tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
+Every figure below comes from one whole `signoff run signoff/turia.toml` (kind models), made by `.ci/run` on a clean clone of commit 16c3ee8, which ended SIGNOFF PASS with every row met and all three planted faults caught. `.ci/run` on a clean clone of commit 577dc75, where psrr runs each coarse setting apart, gave every figure the same to the printed digits. doc/datasheet.md gives the min, typical and max of each row from the same run. "Six blocks extracted" means that every chain bench simulated tia_core, bias, dcoc, sdc_opamp, sdc_res and out_clamp as extracted from their layouts (capacitance only). gain_ctrl, the regulator and the sequencer's kit cells were simulated from their schematics with junction areas and estimated wire loads, and so were the routes between the blocks. Each figure is the worst value over the corners that its row names: tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
 
 | row | figure | limit | worst value | corner | source |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Every drawn block has its own configuration, signoff/BLOCK.toml (kind analog, wi
 
 The ratio_error figure is numerical noise, because the eight resistors are equal in the schematic and the layout; the row guards a resistor drawn short, which LVS does not compare. The planted layout faults are a missing via on a replica drain of tia_core and a swapped resistor end in sdc_res, both caught by LVS. The Miller placeholder of sdc_opamp is drawn and written alike, so LVS matches, and pm_loop and pm_amp catch it.
 
-The short benches were run at five crossing corners outside CI on an earlier design, commit 5fab5f8, with every row met (doc/crossings.md). They were not run again on the regulated rail, the new stage 2 or the switched Cf.
+The short benches were run at five crossing corners outside CI on an earlier design, commit 5fab5f8, with every row met (doc/crossings.md). They were not run again on the regulated rail, the new stage 2, the switched Cf or the drawn converter path.
 
 ## Using it
 
@@ -101,7 +101,7 @@ The short benches were run at five crossing corners outside CI on an earlier des
 | `make datasheet SPEC=FOLDER RUN="NAME"` | redraws doc/plots and the generated tables of doc/datasheet.md from the spec/ folder of one whole sign-off run, naming that run on each |
 | `make unit` | the own tests alone |
 
-`.ci/run` installs the Python packages that the tests and benches import (numpy, pytest) and calls `make test`. `make datasheet` also needs matplotlib, which CI does not run.
+`.ci/run` installs the Python packages that the tests and benches import (numpy, pytest) and calls `make test`. On 8 cores it took 2,283 s on a clean clone of commit 577dc75 (2,627 s on 16c3ee8), past the aim of 30 minutes, because the extracted blocks carry every finger and dummy as a device of its own and the whole-chip benches take 11 to 13 minutes a corner. The sign-off of the chain took 1,618 s and its three faults 562 s. `make datasheet` also needs matplotlib, which CI does not run.
 
 ## Tools
 
