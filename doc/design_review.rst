@@ -295,4 +295,4 @@ These cases were met while bias, dcoc, sdc_opamp, sdc_res and out_clamp were dra
      - The extracted blocks carry every finger and dummy as a device of its own (dcoc 285 devices against 33 in its schematic, 60 of them dummies), and the chain benches slowed: thd at tt takes 21.7 s against 8.3 s on the schematics (``signoff sim ... thd --corner tt``), the whole-chip benches 11 to 13 minutes a corner, and psrr, which started last, 18 minutes at tt.
      - CI took 2,627 s on 8 cores, past its 30 minute aim
      - psrr runs each coarse setting apart and comes first among the own rows. The rest stays open until the whole-chip benches run on the drawn macro alone.
-     - ``.ci/run`` on a clean clone of commit 577dc75: 2,283 s, with the same figures (psrr at tt 6.4 minutes in four runs on its own, against 18 minutes in one run inside CI). Still past the 30 minute aim.
+     - ``.ci/run`` on clean clones of commits 577dc75 and eab0a98: 2,283 s and 2,040 s, with the same figures (psrr at tt 6.4 minutes in four runs on its own, against 18 minutes in one run inside CI). Still past the 30 minute aim.

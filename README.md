@@ -101,7 +101,7 @@ The short benches were run at five crossing corners outside CI on an earlier des
 | `make datasheet SPEC=FOLDER RUN="NAME"` | redraws doc/plots and the generated tables of doc/datasheet.md from the spec/ folder of one whole sign-off run, naming that run on each |
 | `make unit` | the own tests alone |
 
-`.ci/run` installs the Python packages that the tests and benches import (numpy, pytest) and calls `make test`. On 8 cores it took 2,283 s on a clean clone of commit 577dc75 (2,627 s on 16c3ee8), past the aim of 30 minutes, because the extracted blocks carry every finger and dummy as a device of its own and the whole-chip benches take 11 to 13 minutes a corner. The sign-off of the chain took 1,618 s and its three faults 562 s. `make datasheet` also needs matplotlib, which CI does not run.
+`.ci/run` installs the Python packages that the tests and benches import (numpy, pytest) and calls `make test`. On 8 cores it took 2,040 s on a clean clone of commit eab0a98 (2,283 s on 577dc75 and 2,627 s on 16c3ee8, each with the same figures), past the aim of 30 minutes, because the extracted blocks carry every finger and dummy as a device of its own and the whole-chip benches take 11 to 13 minutes a corner. The sign-off of the chain took 1,618 s and its three faults 562 s. `make datasheet` also needs matplotlib, which CI does not run.
 
 ## Tools
 
