@@ -165,7 +165,7 @@ module turia_model #(
 
   // Advance the model one time step
   always #(TIME_STEP_NS) begin
-    real target, drive_p, drive_n, tau_out, sigma;
+    real target, drive_p, drive_n, sigma;
 
     code = $isunknown({coarse, fine}) ? -1 : {coarse, fine};
 
@@ -194,17 +194,17 @@ module turia_model #(
     diff_v = settle(diff_v, target, pole_tau(pole_conv_hz));
 
     // Clamp or drive the loads
+    // diff_v already carries the converter's pole, and the gates of the clamp charge the 2 pF
+    // loads in some ns either way, so both states share the clamp's time constant.
     if (clamp === 1'b0) begin
       drive_p = vcm + cm_offset_v + diff_v / 2.0;
       drive_n = vcm + cm_offset_v - diff_v / 2.0;
-      tau_out = pole_tau(pole_conv_hz);
     end else begin
       drive_p = vcm;
       drive_n = vcm;
-      tau_out = clamp_tau_us * 1e-6;
     end
-    out_p = settle(out_p, drive_p, tau_out);
-    out_n = settle(out_n, drive_n, tau_out);
+    out_p = settle(out_p, drive_p, clamp_tau_us * 1e-6);
+    out_n = settle(out_n, drive_n, clamp_tau_us * 1e-6);
     outp = out_p;
     outn = out_n;
   end

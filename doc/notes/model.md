@@ -13,8 +13,10 @@ The model advances in steps of Δt = 20 ns. Each state x moves toward its target
 | converter level s | t while en_sdc is high, else 0 at once | wake_sdc_us |
 | v_tia (tia - vrep) | t · r_string_ohm[code] · (iin + i_n) | pole_tia_hz[code] |
 | v_d (outp_i - outn_i) | s · (conv_gain · v_tia + offset_v + (dcoc - 8) · dcoc_step_v), held within ±swing_v | pole_conv_hz |
-| outp, outn, clamp low | vcm + cm_offset_v ± v_d / 2 | pole_conv_hz |
+| outp, outn, clamp low | vcm + cm_offset_v ± v_d / 2 | clamp_tau_us |
 | outp, outn, clamp high | vcm | clamp_tau_us |
+
+The outputs follow v_d through the clamp's series gates into the 2 pF loads, which settle in some ns, so they share clamp_tau_us with the clamped state. Once the converter's pole fell to 148 kHz, a second pole_conv_hz on the outputs left them 15.6% short at ready, 2 us after the clamp opened, while the transistor chip bench settles within 0.16% there.
 
 The code is 16 · coarse + fine. The input noise i_n is a Gaussian draw at every step with σ = noise_a_rthz · √(1 / (2Δt)), which gives a white one-sided density of noise_a_rthz up to the model's poles. An unknown code holds v_tia, and an unknown DCOC code leaves the DCOC term out.
 
