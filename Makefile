@@ -134,12 +134,13 @@ cell-models: seq
 
 # short benches at the crossing corners, outside CI
 CROSSINGS := ss_hot ff_cold_low ff_hot_low ff_rc_high ss_rc_low
-CROSSING_BENCHES := tz bw noise thd stab cm pd gain_table psrr
+CROSSING_BENCHES := tz bw noise thd stab cm pd gain_table psrr peak
+CROSSING_JOBS ?= 2
 
 crossings: seq build/seq_cells.spice
 	@status=0; for corner in $(CROSSINGS); do \
 		echo "crossing $$corner: $(CROSSING_BENCHES)"; \
-		$(SIGNOFF) sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --samples 0 \
+		$(SIGNOFF) sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(CROSSING_JOBS) --samples 0 \
 			--out build/crossings/$$corner || status=1; \
 	done; exit $$status
 

@@ -17,7 +17,6 @@ foreach coarse 0 1 2 3
     alterparam coarse_code = $coarse
     alterparam fine_code = $fine
     reset
-    op
     ac dec 20 100 100meg
     set outfile = bw_c{$coarse}_f{$fine}.dat
     wrdata $outfile v(outp,outn)

@@ -7,6 +7,11 @@
 * to 20 ns, counts as the RTL does at every corner. A 50 ns step still skips.
 .option method=gear cshunt=2e-15 trtol=1
 
+* solve with KLU
+* On the extracted blocks and the kit cells it runs the chip bench about a quarter faster than
+* Sparse with the same figures. KLU has no noise analysis, so the AC frame keeps Sparse.
+.option klu
+
 * supplies
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}

@@ -112,6 +112,20 @@ def bandwidth_hz(freq, response, reference=1e3):
     return 10 ** logf
 
 
+def peak_db(freq, response, reference=1e3):
+    """Highest gain of the sweep over the gain at the reference, in dB; zero for a flat response."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if len(freq) != len(magnitude) or len(freq) < 2:
+        raise MeasureError(f"a sweep of {len(freq)} frequencies and {len(magnitude)} values")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("the sweep's frequencies do not rise")
+    at_reference = abs(value_at(freq, response, reference))
+    if at_reference == 0:
+        raise MeasureError(f"zero gain at {reference:g} Hz")
+    return 20 * math.log10(max(magnitude.max(), at_reference) / at_reference)
+
+
 def loop_gain(voltage_forward, voltage_return, probe_current, injected_current=1.0):
     """Loop gain by Middlebrook's double injection.
 
@@ -248,6 +262,31 @@ def window_mean(time, values, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
     return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def settled_mean(time, values, start, stop, floor, tolerance=0.1):
+    """Mean over start to stop, once the window of the same length just before it agrees.
+
+    The two means must differ by less than tolerance of the larger one, or by less
+    than floor, in the unit of the values. A record that is still moving fails.
+    """
+    time = np.asarray(time, dtype=float)
+    span = stop - start
+    if span <= 0:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+    earlier_start = start - span
+    earlier = window_mean(time, values, earlier_start, start)
+    later = window_mean(time, values, start, stop)
+    for low, high in ((earlier_start, start), (start, stop)):
+        if not np.any((time > low) & (time < high)):
+            raise MeasureError(f"window {low:g} to {high:g} s holds no simulated point")
+    change = abs(later - earlier)
+    allowed = max(tolerance * max(abs(earlier), abs(later)), floor)
+    if change >= allowed:
+        raise MeasureError(f"not settled: the mean moved from {earlier:.4g} over {earlier_start:g} to {start:g} s "
+                           f"to {later:.4g} over {start:g} to {stop:g} s, by {change:.3g} against {allowed:.3g}; "
+                           "run the bench longer")
+    return later
 
 
 # Noise

@@ -31,11 +31,15 @@ Vpd pd_source 0 pwl(0 0 0.5u 0 0.5015u {dvdd} 13u {dvdd} 13.0015u 0)
 Rpd pd_source pd_n 50
 Ipd iin 0 0
 
+* hold power-down for 32 us
+* sig_ls and ref_ls return to vcm only through the converter's dividers, and ref_ls follows
+* the replica node while it discharges, so vcm still supplies tens of nA 10 us after pd_n
+* falls. The post takes 40 to 45 us and fails unless 35 to 40 us agrees with it.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 30u 0 20n
+tran 20n 45u 0 20n
 wrdata pd.dat i(vavdd) i(vdvdd) i(vvcm) v(xchip.en_sdc)
 .endc
 .end

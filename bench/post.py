@@ -9,8 +9,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from measure import (MeasureError, bandwidth_hz, column, crossing_time, dcoc_step_and_reach,
-                     gain_table_steps, harmonic_distortion_dbc, integrated_noise, load, loop_gain, phase_margin_deg,
-                     report, supply_rejection_db, transimpedance_db, value_at, window_mean)
+                     gain_table_steps, harmonic_distortion_dbc, integrated_noise, load, loop_gain, peak_db, phase_margin_deg,
+                     report, settled_mean, supply_rejection_db, transimpedance_db, value_at, window_mean)
 
 FINE_CODES = (0, 15)
 SETTINGS = [(coarse, fine) for coarse in range(4) for fine in FINE_CODES]
@@ -46,6 +46,13 @@ def bw(folder):
         table, path = load(folder, f"bw_c{coarse}_f{fine}.dat")
         value = bandwidth_hz(column(table, "frequency", path), differential(table, path))
         report("bw_khz", value / 1e3)
+
+
+def peak(folder):
+    for photodiode in ("1p", "20p"):
+        for coarse, fine in SETTINGS:
+            table, path = load(folder, f"peak_c{coarse}_f{fine}_{photodiode}.dat")
+            report(f"peak_{photodiode}_db", peak_db(column(table, "frequency", path), differential(table, path)))
 
 
 def code_grid(folder, name, read):
@@ -154,9 +161,13 @@ def run_coarse(name):
     value = os.environ.get(f"SIGNOFF_{name}")
     if value is None:
         raise MeasureError(f"SIGNOFF_{name} is not set, so the coarse setting of the run is unknown")
-    if value.strip() not in ("0", "1", "2", "3"):
+    try:
+        setting = float(value)
+    except ValueError:
+        setting = None
+    if setting not in (0, 1, 2, 3):
         raise MeasureError(f"SIGNOFF_{name} = {value!r} is not a coarse setting from 0 to 3")
-    return int(value)
+    return int(setting)
 
 
 def psrr(folder):
@@ -230,18 +241,23 @@ def chip_low(folder):
     report("tz_db", 20 * math.log10(abs(after - before) / 5e-6))
 
 
-def standby_current(time, table, path):
-    """avdd current plus whatever vcm supplies, over the last 10 us of power-down."""
-    analog = -window_mean(time, column(table, "i(vavdd)", path), 20e-6, 30e-6)
-    reference = abs(window_mean(time, column(table, "i(vvcm)", path), 20e-6, 30e-6))
+# A window may move by 1 nA, 2% of the lowest power-down limit and far above the few pA of
+# simulator noise on these currents, so that a current near zero cannot fail on noise.
+STANDBY_FLOOR = 1e-9
+
+
+def standby_current(time, table, path, start, stop):
+    """avdd current plus whatever vcm supplies, over a window of power-down that has settled."""
+    analog = -settled_mean(time, column(table, "i(vavdd)", path), start, stop, STANDBY_FLOOR)
+    reference = abs(settled_mean(time, column(table, "i(vvcm)", path), start, stop, STANDBY_FLOOR))
     return analog + reference
 
 
 def pd(folder):
     table, path = load(folder, "pd.dat")
     time = column(table, "time", path)
-    logic = -window_mean(time, column(table, "i(vdvdd)", path), 20e-6, 30e-6)
-    analog = standby_current(time, table, path)
+    logic = -settled_mean(time, column(table, "i(vdvdd)", path), 20e-6, 30e-6, STANDBY_FLOOR)
+    analog = standby_current(time, table, path, 20e-6, 30e-6)
     report("ipd_na", analog * 1e9)
     report("iseq_pd_na", logic * 1e9)
     report("istandby_na", (analog + logic) * 1e9)
@@ -254,7 +270,7 @@ def pd_stopped(folder):
     enabled = np.interp(12.5e-6, time, column(table, "v(xchip.en_sdc)", path))
     if enabled < threshold:
         raise MeasureError(f"en_sdc was {enabled:.2f} V before pd_n fell, so the blocks were never on")
-    report("ipd_na", standby_current(time, table, path) * 1e9)
+    report("ipd_na", standby_current(time, table, path, 40e-6, 45e-6) * 1e9)
 
 
 def power(folder):
@@ -275,7 +291,7 @@ def power(folder):
 
 
 BENCHES = {"tz": tz, "bw": bw, "gain_table": gain_table, "noise": noise, "thd": thd, "stab": stab,
-           "stab_codes": stab_codes, "cm": cm, "psrr": psrr, "trim": trim, "dcoc_range": dcoc_range, "chip": chip, "chip_low": chip_low,
+           "stab_codes": stab_codes, "peak": peak, "cm": cm, "psrr": psrr, "trim": trim, "dcoc_range": dcoc_range, "chip": chip, "chip_low": chip_low,
            "pd": pd, "pd_stopped": pd_stopped, "power": power}
 
 

@@ -20,7 +20,6 @@ foreach fine 0 15
   set tag = f{$fine}
 
   * take the transimpedance with no light
-  op
   alter @vavdd[acmag] = 0
   alter @ipd[acmag] = 1
   ac lin 1 1k 1k
@@ -34,30 +33,58 @@ foreach fine 0 15
   set outfile = psrr_{$tag}_dark.dat
   wrdata $outfile v(outp,outn)
 
-  * sweep the light up to 0.7 V of output at the dark transimpedance
-  alter @vavdd[acmag] = 0
+  * take the dark small-signal gain near DC
+  alter @ipd[acmag] = 1
+  ac lin 1 1m 1m
+  let gain_dark = real(v(outp,outn))
+  set slope_limit = "$&gain_dark"
+  let slope_limit = 0.9 * $slope_limit
+  set slope_limit = "$&slope_limit"
+
+  * bisect for the top of the linear range
+  * The top is the first light level where the output passes 0.5 V or its small-signal
+  * gain falls 10% under the dark value. Past it the output only compresses further, so
+  * seven halvings between no light and 0.7 V of output at the dark gain find it to 1% of that span.
   let light_max = 0.7 / $tz_dark_value
-  let light_step = light_max / 50
-  dc ipd 0 $&light_max $&light_step
-  let out = v(outp,outn)
-  let slope = deriv(out)
-  let slope_limit = 0.9 * slope[0]
-  let beyond = (out gt 0.5) | (slope lt slope_limit)
-  meas dc light_top when beyond = 0.5 rise=1
+  set light_low = 0
+  set light_high = "$&light_max"
+  set light_mid = "$&light_max"
+  set found = 0
+  repeat 8
+    alter ipd dc = $light_mid
+    op
+    let level = v(outp,outn)
+    set level_value = "$&level"
+    ac lin 1 1m 1m
+    let gain = real(v(outp,outn))
+    let beyond = ($level_value gt 0.5) | (gain lt $slope_limit)
+    if beyond
+      set light_high = $light_mid
+      set found = 1
+    else
+      set light_low = $light_mid
+    end
+    let light_next = ($light_low + $light_high) / 2
+    set light_mid = "$&light_next"
+  end
+  alter @ipd[acmag] = 0
 
   * ripple on avdd at the top of the linear range
-  * The top is the first light level where the output passes 0.5 V or its
-  * slope falls 10% under the dark value, whichever comes first.
-  alter ipd dc = $&light_top
-  echo "psrr $tag: light level $&light_top A"
-  op
-  set outfile = psrr_{$tag}_level.dat
-  wrdata $outfile v(outp,outn)
-  alter @vavdd[acmag] = 1
-  ac lin 1 1k 1k
-  set outfile = psrr_{$tag}_lit.dat
-  wrdata $outfile v(outp,outn)
-  alter @vavdd[acmag] = 0
+  * No level file is written when 0.7 V of output at the dark gain is still linear.
+  if $found = 0
+    echo "psrr $tag: the output stays linear up to $light_high A, so no top was found"
+  else
+    alter ipd dc = $light_mid
+    echo "psrr $tag: light level $light_mid A"
+    op
+    set outfile = psrr_{$tag}_level.dat
+    wrdata $outfile v(outp,outn)
+    alter @vavdd[acmag] = 1
+    ac lin 1 1k 1k
+    set outfile = psrr_{$tag}_lit.dat
+    wrdata $outfile v(outp,outn)
+    alter @vavdd[acmag] = 0
+  end
   alter ipd dc = 0
 end
 .endc

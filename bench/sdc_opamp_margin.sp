@@ -33,8 +33,8 @@ xr1_p sig_ls inp 0 sky130_fd_pr__res_high_po_0p69 l=422
 xr2_p inp vcm 0 sky130_fd_pr__res_high_po_0p69 l=422
 xr1_n ref_ls inn 0 sky130_fd_pr__res_high_po_0p69 l=422
 xr2_n outp_i inn 0 sky130_fd_pr__res_high_po_0p69 l=422
-xc2_p inp vcm sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc2_n outp_i inn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_p inp vcm sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc2_n outp_i inn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 Xdut avdd 0 en inp inn out_a ibp sdc_opamp
 

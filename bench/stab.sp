@@ -35,7 +35,6 @@ foreach coarse 0 1 2 3
     alterparam coarse_code = $coarse
     alterparam fine_code = $fine
     reset
-    op
 
     * silence the photodiode source, the probes excite each loop
     alter @ipd[acmag] = 0

@@ -23,7 +23,6 @@ foreach coarse 0 1 2 3
     alterparam coarse_code = $coarse
     alterparam fine_code = $fine
     reset
-    op
     alter @ipd[acmag] = 0
     set tag = c{$coarse}_f{$fine}
 

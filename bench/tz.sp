@@ -12,7 +12,6 @@ set wr_singlescale
 set wr_vecnames
 
 * sweep the highest setting
-op
 ac dec 20 100 10k
 wrdata tz_high.dat v(outp,outn)
 
@@ -20,7 +19,6 @@ wrdata tz_high.dat v(outp,outn)
 alterparam coarse_code=0
 alterparam fine_code=0
 reset
-op
 ac dec 20 100 10k
 wrdata tz_low.dat v(outp,outn)
 .endc

@@ -6,6 +6,7 @@ source layout/primitives.tcl
 set unit_l 105.5
 set unit_pitch 1.17
 set units_per_resistor 4
+set cap_side 50
 
 # list the resistors in pattern order, with the nets of their left and right ends
 set resistors {
@@ -48,7 +49,7 @@ proc strap {k1 k2 y side} {
 }
 
 proc build {} {
-    global unit_l unit_pitch units_per_resistor resistors caps
+    global unit_l unit_pitch units_per_resistor cap_side resistors caps
 
     load sdc_res
     catch {cellname delete (UNNAMED)}
@@ -123,7 +124,7 @@ proc build {} {
     set col_x1 [expr {$ring_x2 + 7.5}]
     set y 0.0
     foreach {name plates} $caps {
-        set bounds [mim $name 25 25 $col_x1 $y]
+        set bounds [mim $name $cap_side $cap_side $col_x1 $y]
         dict set cap_box $name $bounds
         set y [expr {[lindex $bounds 3] + 2.0}]
     }

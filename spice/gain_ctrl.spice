@@ -216,6 +216,12 @@ xg30ep c0 fine3 vg avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0
 xg30on c1 fine3 vg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes taps below about 1.1 V
 xg30op c1 fine3_n vg avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the upper taps up to 1.55 V
 
+* empty the TIA output and the replica in power-down
+* Both nodes would otherwise float and decay slowly through the off stages, and the dcoc follower
+* gates would couple that tail into vcm for tens of microseconds.
+xtia_off tia en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for low leakage in operation
+xvrep_off vrep en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for low leakage in operation
+
 * add estimated wire loads
 cw_vboot vboot vss 20f $ estimated wire
 cw_top tap0 vss 20f $ estimated wire

@@ -5,8 +5,7 @@
 xinv_p en_n en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, long L for leakage
 xinv_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static logic, long L for leakage
 
-* headers
-xhdr_pass src_pass en_n avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 150 uA at ff through about 15 mV
+* head the amplifier
 xhdr_amp src_amp en_n avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA amplifier branch
 
 * bias from the 5 uA source
@@ -23,18 +22,25 @@ xload_d mirror mirror src_amp src_amp sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.1
 xload_o gate mirror src_amp src_amp sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output, drives the pass gate
 
 * pass device
-* The lvt pass device keeps its gate near 1 V at ss, -20 C, where a standard device would need
-* the amplifier to pull below its tail. Its header cuts the leakage in power-down.
-xpass vreg gate src_pass src_pass sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ weak inversion up to 150 uA
+* The pass device sits on avdd with no header, so at 1.7 V it keeps all 0.16 V above the rail.
+* It is a standard device, wide enough that its Vdsat stays under 0.1 V with 200 uA at ff, 85 C,
+* so it stays saturated at that drop. Its threshold holds the gate between 0.6 V (ss, -20 C, lit)
+* and 1.06 V (ff, 1.9 V), where the mirror output keeps its gain, and at zero Vgs it leaks well
+* under 1 nA, so power-down needs only the gate pull-up.
+xpass vreg gate avdd avdd sky130_fd_pr__pfet_01v8 w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.56 ps=679.14 $ Vdsat under 0.1 V at 200 uA, 10 um fingers
+
+* hold the rail at avdd in power-down
+* tia_core and gain_ctrl make their enable complements on the rail. At avdd their headers are
+* off and their power-down pull-downs on. An emptied rail would leave both floating.
 xpull_gate gate en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks the pass gate at avdd in power-down
-xpull_rail vreg en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the rail in power-down
+xtie_rail vreg en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties the rail to avdd in power-down
 
 * compensate
 xcm gate vreg sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ Miller, 4 pF, crossover well under the rail pole
 xcd vreg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF decoupling for the stage currents
 
 * divide the rail, 7 over 12 of it sits at vcm
-* vreg = vcm * 12 / 7 = 1.54 V leaves the pass device and header 0.16 V at 1.7 V.
+* vreg = vcm * 12 / 7 = 1.54 V leaves the pass device 0.16 V at 1.7 V.
 xrt0 vreg rt1 vss sky130_fd_pr__res_high_po_0p35 l=98.6 $ 100 kohm unit
 xrt1 rt1 rt2 vss sky130_fd_pr__res_high_po_0p35 l=98.6 $ 100 kohm unit
 xrt2 rt2 rt3 vss sky130_fd_pr__res_high_po_0p35 l=98.6 $ 100 kohm unit

@@ -91,6 +91,44 @@ def test_bandwidth_needs_a_roll_off():
         measure.bandwidth_hz(freq, single_pole(freq, 1e6, 1e6))
 
 
+def second_order(freq, dc, natural, damping):
+    s = 1j * freq / natural
+    return dc / (1 + 2 * damping * s + s * s)
+
+
+def test_peak_of_a_second_order_response():
+    # the resonant peak is 1 / (2 zeta sqrt(1 - zeta^2))
+    freq = np.logspace(2, 8, 1201)
+    for damping in (0.3, 0.5):
+        expected = -20 * math.log10(2 * damping * math.sqrt(1 - damping ** 2))
+        response = second_order(freq, 1e4, 300e3, damping)
+        assert measure.peak_db(freq, response) == pytest.approx(expected, abs=0.02)
+    assert measure.peak_db(freq, second_order(freq, 1e4, 300e3, 0.3)) > measure.peak_db(freq, second_order(freq, 1e4, 300e3, 0.5))
+
+
+def test_peak_of_a_flat_or_falling_response_is_zero():
+    freq = np.logspace(2, 8, 121)
+    assert measure.peak_db(freq, single_pole(freq, 1e4, 30e3)) == pytest.approx(0, abs=0.01)
+    assert measure.peak_db(freq, -single_pole(freq, 1e4, 30e3)) == pytest.approx(0, abs=0.01)
+
+
+def test_peak_reads_a_rise_against_the_reference():
+    # a zero at 100 kHz and a pole at 200 kHz lift the gain by 6.02 dB
+    freq = np.logspace(2, 8, 601)
+    response = 1e3 * (1 + 1j * freq / 100e3) / (1 + 1j * freq / 200e3)
+    assert measure.peak_db(freq, response) == pytest.approx(6.02, abs=0.05)
+
+
+def test_peak_needs_a_sweep_over_the_reference():
+    freq = np.logspace(4, 8, 41)
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.peak_db(freq, single_pole(freq, 1e4, 30e3))
+    with pytest.raises(measure.MeasureError, match="do not rise"):
+        measure.peak_db(freq[::-1], single_pole(freq, 1e4, 30e3))
+    with pytest.raises(measure.MeasureError, match="zero gain"):
+        measure.peak_db(np.logspace(2, 8, 61), np.zeros(61))
+
+
 def test_loop_gain_matches_a_driven_load():
     # VCVS -A v_b behind Zs drives ZL; the loop gain is A ZL / (Zs + ZL)
     freq = np.logspace(0, 6, 61)
@@ -258,6 +296,70 @@ def test_window_mean_counts_short_spikes():
         measure.window_mean(np.array(time), np.array(values), 0, 11e-6)
 
 
+def decay(time, level, step, start, tau):
+    """level, plus step falling with tau from start on."""
+    return level + np.where(time > start, step * np.exp(-(time - start) / tau), step)
+
+
+def decay_mean(level, step, start, tau, low, high):
+    return level + step * tau / (high - low) * (np.exp(-(low - start) / tau) - np.exp(-(high - start) / tau))
+
+
+def test_settled_mean_of_a_settled_decay():
+    print("settled mean: a 3 us decay of 50 nA onto 2 nA, read 27 us later")
+    time = np.linspace(0, 45e-6, 4501)
+    values = decay(time, 2e-9, 50e-9, 13e-6, 3e-6)
+    mean = measure.settled_mean(time, values, 40e-6, 45e-6, 1e-9)
+    assert mean == pytest.approx(decay_mean(2e-9, 50e-9, 13e-6, 3e-6, 40e-6, 45e-6), rel=1e-4)
+    assert mean == pytest.approx(2e-9, rel=0.01)
+    assert measure.settled_mean(time, -values, 40e-6, 45e-6, 1e-9) == pytest.approx(-mean)
+
+
+def test_settled_mean_fails_on_a_decay_still_under_way():
+    print("settled mean: a 10 us decay of 100 nA is still moving at 45 us")
+    time = np.linspace(0, 45e-6, 4501)
+    values = decay(time, 2e-9, 100e-9, 13e-6, 10e-6)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settled_mean(time, values, 40e-6, 45e-6, 1e-9)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settled_mean(time, -values, 40e-6, 45e-6, 1e-9)
+
+
+def test_settled_mean_holds_ten_percent_of_the_larger_mean():
+    print("settled mean: windows 9% and 11% apart around 100 nA")
+    time = np.linspace(0, 10e-6, 1001)
+    for change, settles in ((0.09, True), (0.11, False)):
+        values = np.where(time < 5e-6, 100e-9, 100e-9 * (1 - change))
+        if settles:
+            assert measure.settled_mean(time, values, 5e-6, 10e-6, 1e-9) == pytest.approx(100e-9 * (1 - change), rel=1e-3)
+        else:
+            with pytest.raises(measure.MeasureError, match="not settled"):
+                measure.settled_mean(time, values, 5e-6, 10e-6, 1e-9)
+
+
+def test_settled_mean_floor_passes_a_current_near_zero():
+    print("settled mean: 0.6 nA then 0.3 nA passes a 1 nA floor and fails a 0.1 nA floor")
+    time = np.linspace(0, 10e-6, 1001)
+    values = np.where(time < 5e-6, 0.6e-9, 0.3e-9)
+    assert measure.settled_mean(time, values, 5e-6, 10e-6, 1e-9) == pytest.approx(0.3e-9, rel=1e-3)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.settled_mean(time, values, 5e-6, 10e-6, 0.1e-9)
+
+
+def test_settled_mean_needs_two_windows_with_points():
+    print("settled mean: empty, unsampled and out-of-record windows")
+    time = np.array([0, 10e-6, 20e-6, 50e-6])
+    values = np.full(4, 1e-9)
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.settled_mean(time, values, 45e-6, 45e-6, 1e-9)
+    with pytest.raises(measure.MeasureError, match="no simulated point"):
+        measure.settled_mean(time, values, 40e-6, 45e-6, 1e-9)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.settled_mean(np.linspace(0, 45e-6, 46), np.zeros(46), 42e-6, 47e-6, 1e-9)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.settled_mean(np.linspace(0, 45e-6, 46), np.zeros(46), 2e-6, 5e-6, 1e-9)
+
+
 def test_chip_without_supply_fails(tmp_path, monkeypatch, capsys):
     time, pd_n, ready, output = chip_record(62e-6, 0.24, 0.12)
     write_table(tmp_path / "chip.dat", ["time", "v(pd_n)", "v(ready)", "v(outp,outn)"],
@@ -281,6 +383,49 @@ def test_power_down_counts_the_vcm_current(tmp_path, monkeypatch, capsys):
     assert figures["ipd_na"] == [pytest.approx(5.0)]
     assert figures["iseq_pd_na"] == [pytest.approx(500.0)]
     assert figures["istandby_na"] == [pytest.approx(505.0)]
+
+
+def stopped_record(path, vcm_tau, names=("time", "i(vavdd)", "i(vdvdd)", "i(vvcm)", "v(xchip.en_sdc)")):
+    time = np.linspace(0, 45e-6, 4501)
+    columns = {"time": time,
+               "i(vavdd)": -decay(time, 0.5e-9, 1e-6, 13e-6, 1e-6),
+               "i(vdvdd)": np.full_like(time, -0.7e-9),
+               "i(vvcm)": -decay(time, 2e-9, 80e-9, 13e-6, vcm_tau),
+               "v(xchip.en_sdc)": np.where(time < 13e-6, 1.8, 0.0)}
+    write_table(path, list(names), [columns[name] for name in names])
+
+
+def test_power_down_with_the_clock_stopped_reads_the_standing_current(tmp_path, monkeypatch, capsys):
+    stopped_record(tmp_path / "pd.dat", 2e-6)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "pd_stopped")
+    assert status == 0
+    assert figures["ipd_na"] == [pytest.approx(2.5, rel=1e-3)]
+
+
+def test_power_down_with_the_clock_stopped_fails_before_the_tail_settles(tmp_path, monkeypatch, capsys):
+    stopped_record(tmp_path / "pd.dat", 8e-6)
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "pd_stopped")
+    assert status == 1
+    assert figures == {}
+    assert "not settled" in err
+
+
+def test_power_down_with_the_clock_stopped_needs_the_vcm_column(tmp_path, monkeypatch, capsys):
+    stopped_record(tmp_path / "pd.dat", 2e-6, names=("time", "i(vavdd)", "i(vdvdd)", "v(xchip.en_sdc)"))
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "pd_stopped")
+    assert status == 1
+    assert figures == {}
+    assert "no column i(vvcm)" in err
+
+
+def test_power_down_fails_on_a_supply_that_still_moves(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 30e-6, 3001)
+    write_table(tmp_path / "pd.dat", ["time", "i(vavdd)", "i(vdvdd)", "i(vvcm)"],
+                [time, np.full_like(time, -4e-9), np.where(time < 20e-6, -5e-9, -10e-9), np.full_like(time, -1e-9)])
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "pd")
+    assert status == 1
+    assert figures == {}
+    assert "not settled" in err
 
 
 # Gain table
@@ -454,9 +599,12 @@ def test_psrr_needs_the_coarse_setting_of_the_run(tmp_path, monkeypatch, capsys)
     status, _, err = run_psrr(monkeypatch, capsys, tmp_path, coarse=None)
     assert status == 1
     assert "SIGNOFF_PSRR_COARSE is not set" in err
-    status, _, err = run_psrr(monkeypatch, capsys, tmp_path, coarse="4")
-    assert status == 1
-    assert "not a coarse setting" in err
+    for wrong in ("4", "1.5", "two"):
+        status, _, err = run_psrr(monkeypatch, capsys, tmp_path, coarse=wrong)
+        assert status == 1
+        assert "not a coarse setting" in err
+    status, _, _ = run_psrr(monkeypatch, capsys, tmp_path, coarse="1.0")
+    assert status == 0
 
 
 # Loop margins and noise with the large photodiode
