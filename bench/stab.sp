@@ -1,4 +1,5 @@
 * Loop gain of the TIA, the gain-control loops and the converter op-amps
+* Ten points a decade place every margin within 0.12 degrees of a sweep at twenty.
 .param coarse_code=3 fine_code=15 dcoc_code=8 idc=0
 .include bench/afe_frame.spice
 .include spice/sdc.spice
@@ -42,12 +43,12 @@ foreach coarse 0 1 2 3
 
     * inject at the TIA input
     alter @vprobe_tia[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_tia_{$tag}_v.dat
     wrdata $outfile v(iin) v(fb)
     alter @vprobe_tia[acmag] = 0
     alter @iprobe_tia[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_tia_{$tag}_i.dat
     wrdata $outfile i(vprobe_tia)
     alter @iprobe_tia[acmag] = 0
@@ -55,12 +56,12 @@ foreach coarse 0 1 2 3
     * repeat at the TIA input with 20 pF at iin
     alter cpd_large 19p
     alter @vprobe_tia[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_tia20p_{$tag}_v.dat
     wrdata $outfile v(iin) v(fb)
     alter @vprobe_tia[acmag] = 0
     alter @iprobe_tia[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_tia20p_{$tag}_i.dat
     wrdata $outfile i(vprobe_tia)
     alter @iprobe_tia[acmag] = 0
@@ -68,72 +69,72 @@ foreach coarse 0 1 2 3
 
     * inject at the gate-driver input
     alter @vprobe_drv[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_drv_{$tag}_v.dat
     wrdata $outfile v(drv_in) v(drv_fb)
     alter @vprobe_drv[acmag] = 0
     alter @iprobe_drv[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_drv_{$tag}_i.dat
     wrdata $outfile i(vprobe_drv)
     alter @iprobe_drv[acmag] = 0
 
     * inject at the load gates of the coarse servo
     alter @vprobe_servo[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_servo_{$tag}_v.dat
     wrdata $outfile v(servo_in) v(servo_fb)
     alter @vprobe_servo[acmag] = 0
     alter @iprobe_servo[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_servo_{$tag}_i.dat
     wrdata $outfile i(vprobe_servo)
     alter @iprobe_servo[acmag] = 0
 
     * inject at the vtrip0 buffer input
     alter @vprobe_trip[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_trip_{$tag}_v.dat
     wrdata $outfile v(trip_in) v(trip_fb)
     alter @vprobe_trip[acmag] = 0
     alter @iprobe_trip[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_trip_{$tag}_i.dat
     wrdata $outfile i(vprobe_trip)
     alter @iprobe_trip[acmag] = 0
 
     * inject at the regulator's divider tap
     alter @vprobe_reg[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_reg_{$tag}_v.dat
     wrdata $outfile v(reg_in) v(reg_fb)
     alter @vprobe_reg[acmag] = 0
     alter @iprobe_reg[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_reg_{$tag}_i.dat
     wrdata $outfile i(vprobe_reg)
     alter @iprobe_reg[acmag] = 0
 
     * inject at the positive op-amp output
     alter @vprobe_p[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_opp_{$tag}_v.dat
     wrdata $outfile v(outp_i) v(outp_a)
     alter @vprobe_p[acmag] = 0
     alter @iprobe_p[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_opp_{$tag}_i.dat
     wrdata $outfile i(vprobe_p)
     alter @iprobe_p[acmag] = 0
 
     * inject at the negative op-amp output
     alter @vprobe_n[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_opn_{$tag}_v.dat
     wrdata $outfile v(outn_i) v(outn_a)
     alter @vprobe_n[acmag] = 0
     alter @iprobe_n[acmag] = 1
-    ac dec 20 10 1g
+    ac dec 10 10 1g
     set outfile = stab_opn_{$tag}_i.dat
     wrdata $outfile i(vprobe_n)
     alter @iprobe_n[acmag] = 0

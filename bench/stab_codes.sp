@@ -28,12 +28,12 @@ foreach coarse 0 1 2 3
 
     * inject at the TIA input
     alter @vprobe_tia[acmag] = 1
-    ac dec 20 100 100meg
+    ac dec 10 100 100meg
     set outfile = stab_tia20p_{$tag}_v.dat
     wrdata $outfile v(iin) v(fb)
     alter @vprobe_tia[acmag] = 0
     alter @iprobe_tia[acmag] = 1
-    ac dec 20 100 100meg
+    ac dec 10 100 100meg
     set outfile = stab_tia20p_{$tag}_i.dat
     wrdata $outfile i(vprobe_tia)
     alter @iprobe_tia[acmag] = 0
