@@ -296,3 +296,48 @@ These cases were met while bias, dcoc, sdc_opamp, sdc_res and out_clamp were dra
      - CI took 2,627 s on 8 cores, past its 30 minute aim
      - psrr runs each coarse setting apart and comes first among the own rows. The rest stays open until the whole-chip benches run on the drawn macro alone.
      - ``.ci/run`` on clean clones of commits 577dc75 and eab0a98: 2,283 s and 2,040 s, with the same figures (psrr at tt 6.4 minutes in four runs on its own, against 18 minutes in one run inside CI). Still past the 30 minute aim.
+
+Review of the repaired design
+-----------------------------
+
+Runs outside CI on commit ac74fd1 found that psrr missed at three crossing corners, that the differential transimpedance peaked at ss at the lowest codes, and that ipd_clock_stopped averaged a discharge. Cases 39 to 44 were met while those were repaired. Unless a case says otherwise, its figures come from the whole CI run of commit 835fd60, with tia_core, bias, dcoc, sdc_opamp, sdc_res and out_clamp extracted (capacitance only) and gain_ctrl and the regulator as schematics, and the crossing figures from one ``make crossings`` on the tree of commit e09d527, whose circuits are the same (doc/crossings.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 39
+     - At 1.7 V the 1.54 V rail left the header and the lvt pass device of the regulator 0.16 V. The pass device ran in triode (Vdsat 0.40 V against 0.125 V at ff and 85 C), the loop gain fell to 23 and vreg carried -30 dB of the ripple. psrr read 35.4 dB at ff and 1.7 V and 39.9 dB at ss_hot.
+     - the own row psrr missed at 1.7 V, at three crossings and at ff once the row holds both ends of the supply
+     - A standard pass device of W 640 and L 0.5 on avdd with no header, saturated with 0.165 V at 200 uA (doc/notes/supply-rejection.md, with the options compared). The psrr row now runs at 1.7 and 1.9 V at each corner.
+     - vreg carries -54 dB or less of the ripple at every corner and supply, dark and lit, and the regulator's loop gain at 1 kHz is 375 to 425. psrr: at least 42.7 dB (ss and 1.7 V, lit at fine 0 of coarse 3), 59.0 dB at ff and 1.7 V against 35.4 dB before, and at least 49.0 dB at the crossings (ss_rc_low).
+   * - 40
+     - With the rail clean, a ripple path through DCOC remains. With light, the two followers and their PMOS mirrors on avdd sit at different drops, and at ss, -20 C and 1.7 V the mirror of sig_ls nears the edge of saturation at the top of the linear range, so their difference moves by about 6.5% of the lit output for each volt of avdd. The old rail's own ripple had cancelled most of it at ss.
+     - psrr at ss and 1.7 V, lit at fine 0, keeps only 2.7 dB, and with the trial ladder of case 41 it fell to 36.4 dB
+     - None yet. The cure lies in the headroom of the DCOC mirrors at 1.7 V (a lower Vdsat or a lower follower Vsg), which means redrawing dcoc.
+     - Split-supply probe at ss, 1.7 V, coarse 3, fine 0: dcoc +20.3 mV/V, sdc -4.4 mV/V, regulator -0.8 mV/V. CI: psrr at ss and 1.7 V 42.7 dB, 2.7 dB inside the row (55.1 dB at ss and 1.9 V).
+   * - 41
+     - At ss, coarse 0 and fine 0 the transimpedance peaked 4.7 dB near 280 kHz (5.3 dB with 20 pF). No loop lacks margin: above the TIA loop's crossover (178 kHz with 86 degrees at that code) the input current runs through the string of about 1.3 kohm into stage 3's output impedance of about 3 kohm.
+     - an LED edge overshoots at the lowest codes
+     - The MIMs across R2 of the converter went from 1.25 to 5 pF, which puts the converter's pole at 160 kHz, below that rise (doc/notes/closed-loop-peak.md). Three ladders that raised R at fine 0 were tried first. The last two met the peak but cost THD at the lowest setting (-36.8 dBc at ss and -34.8 dBc at ss_rc_low for the third), and all three were withdrawn. New own rows peak_1p and peak_20p.
+     - CI: peak_1p at most 0.605 dB and peak_20p at most 0.783 dB (ss), at most 0.0066 and 0.24 dB at the crossings. pm_loop of sdc_opamp at least 60.4 degrees (ff), bw at least 26.0 kHz (ss).
+   * - 42
+     - ipd_clock_stopped averaged 20 to 30 us after a wake-up, while vrep and the converter's network still discharged into vcm (32.5 nA at tt, 13.9 nA at ff, against under 1 nA standing).
+     - the row read a tail, not a standby current
+     - The bench runs to 45 us and reads 40 to 45 us, and the post fails unless 35 to 40 us agrees within 10% or 1 nA (doc/notes/standby-vcm-discharge.md). The pd bench carries the same check.
+     - CI: ipd_clock_stopped 5.56 nA (13.3 nA before), avdd settled within 3% and vcm within the 1 nA floor at ff.
+   * - 43
+     - tia_core and gain_ctrl make en_n on vreg, which the regulator emptied in power-down, so their pull-downs stayed off: vload floated at 0.41 V and iin drifted below ground with no clamp.
+     - the input is not clamped in power-down, and the coarse loads stay half on
+     - The regulator ties vreg to avdd in power-down, and gain_ctrl empties tia and vrep there.
+     - pd_stopped probe at tt and ss: en_n at avdd, iin and vload at 0 V, tia and vrep at 0 V within 1 us. CI: ipd 4.75 nA (0.83 nA before), chip_standby 11.5 nA (7.55 nA before) at ff, the off headers on the tied rail leaking at 1.9 V and 85 C.
+   * - 44
+     - The chain's AC benches spend most of their time in operating points that need about 2,400 Newton iterations each, and psrr swept 51 DC points per fine code. Doubling psrr for both ends of the supply would have taken CI further past its 30 minute aim.
+     - CI past 30 minutes, and still past it
+     - psrr finds the top of the linear range by bisection (eight operating points and small-signal gains per fine code), the benches drop the operating point before each AC run (ngspice takes its own), the loop benches sweep at ten points a decade (every margin within 0.12 degrees), the longest own benches come first, and the whole-chip frame solves with KLU (a quarter faster on the chip bench with the same figures). KLU has no noise analysis, so the AC frame keeps Sparse.
+     - ``.ci/run`` on a clean clone of 835fd60: 2,110 s, the chain's sign-off 1,438 s and its faults 543 s. On e09d527, the same circuits with the loop benches at twenty points a decade, 1,868 s. Still past the 30 minute aim.

@@ -12,7 +12,7 @@ CI holds every row at three corners: tt (1.8 V, 27 C), ss (1.7 V, -20 C, resisto
 
 These corners are defined in bench/crossings.toml, which includes signoff/turia.toml and adds them as its own `[[corner]]` entries. It lies outside signoff/, so CI never runs it.
 
-The results below come from a design before the regulated rail of tia_core and gain_ctrl, the 1/20 stage 2, the switched Cf and the finer DCOC step. The crossings have not been run again since those changes, so they stand for that earlier design only. `make crossings` now also runs the psrr bench.
+The results below come from the repaired design of commit e09d527: the regulator with a standard pass device and its rail tied to avdd in power-down, the converter's pole at 160 kHz and the drawn converter path. The findings further down come from earlier runs and name their own designs.
 
 ## Running the crossings
 
@@ -22,37 +22,43 @@ You run every crossing with:
 make crossings
 ```
 
-The target builds the sequencer netlist and then runs `signoff sim bench/crossings.toml tz bw noise thd stab cm pd gain_table --corner CORNER --samples 0` once for each crossing, two simulations at a time. signoff prints each figure and each row against its limit, and leaves its table in build/crossings/CORNER/spec/table.md. Mismatch rows (cm_mismatch) are left out, so each bench runs once at each crossing. The target exits non-zero when a row is missed or a bench fails at any crossing, after every crossing has run.
+The target builds the sequencer netlist and then runs `signoff sim bench/crossings.toml tz bw noise thd stab cm pd gain_table psrr peak --corner CORNER -j 2 --samples 0` once for each crossing. `CROSSING_JOBS=N` sets how many simulations run at a time. signoff prints each figure and each row against its limit, and leaves its table in build/crossings/CORNER/spec/table.md. Mismatch rows (cm_mismatch) are left out, so each bench runs once at each crossing. The psrr row sets the supply itself, so at each crossing psrr runs at 1.7 and at 1.9 V. The target exits non-zero when a row is missed or a bench fails at any crossing, after every crossing has run.
 
 ## Results
 
-The table below gives the worst value of each row at each crossing from one `make crossings` on commit 5fab5f8, which holds the coarse servo and the drawn core, with the run's tables in build/crossings/CORNER/spec/table.md. The TIA core was simulated as extracted from its layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The row coarse_step_min was added to the gain_table post-processing while the run was under way, after its ss_hot part, so its ss_hot value comes from one more `signoff sim bench/crossings.toml gain_table --corner ss_hot` on the same circuit. The whole run took 25 minutes with two simulations at a time. Every row was met at every crossing and no bench stopped.
+The table gives the worst value of each row at each crossing from one `make crossings CROSSING_JOBS=4` on the work tree that became commit e09d527 (its circuits, benches and configurations as committed), with the run's tables in build/crossings/CORNER/spec/table.md and values.csv. tia_core, bias, dcoc, sdc_opamp, sdc_res and out_clamp were simulated as extracted from their layouts (capacitance only), and the regulator, gain_ctrl and the sequencer's cells from their schematics, with junction areas and estimated wire loads. The whole run took 26 minutes with four simulations at a time. Every row was met at every crossing and no bench stopped.
 
 | row | limit | unit | ss_hot | ff_cold_low | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|
-| tz_high | at least 120 | dBohm | 127.0 | 123.3 | 124.9 | 124.0 | 125.3 |
-| tz_low | at most 80 | dBohm | 69.70 | 66.10 | 69.82 | 65.18 | 70.17 |
-| bw | at least 20 | kHz | 61.32 | 120.9 | 98.47 | 84.87 | 95.38 |
-| irn_1k | at most 0.4 | pA/rtHz | 0.2177 | 0.2620 | 0.2584 | 0.2695 | 0.2344 |
-| irn_20k | at most 0.4 | pA/rtHz | 0.1754 | 0.1789 | 0.1919 | 0.1955 | 0.1710 |
-| thd | at most -36 | dBc | -51.81 | -53.08 | -51.76 | -56.71 | -50.10 |
-| ipd | at most 200 | nA | 1.260 | 0.2107 | 4.821 | 0.3992 | 0.2334 |
-| cm | at most 10 | mV | 2.823 | 2.513 | 3.262 | 2.679 | 2.510 |
-| pm_tia | at least 50 | deg | 62.94 | 58.29 | 59.03 | 62.46 | 59.20 |
-| pm_amp | at least 50 | deg | 68.18 | 65.54 | 67.74 | 71.85 | 64.01 |
-| coarse_span | at least 12 | dB | 15.65 | 16.36 | 15.61 | 16.07 | 16.18 |
-| fine_step_min | at least 1 | dB | 2.555 | 2.293 | 2.471 | 2.067 | 2.449 |
-| coarse_step_min | at least 0 | dB | 5.010 | 5.090 | 4.982 | 5.077 | 5.136 |
-| dynamic_range (reported) | | dB | 102.6 | 101.7 | 101.5 | 101.2 | 102.4 |
-| seq_standby (reported) | | nA | 3750 | 235.2 | 406.9 | 379.5 | 2997 |
+| tz_high | at least 120 | dBohm | 127.9 | 124.9 | 125.7 | 126.4 | 126.8 |
+| tz_low | at most 80 | dBohm | 70.58 | 67.66 | 70.55 | 67.42 | 71.45 |
+| bw | at least 20 | kHz | 24.96 | 44.17 | 39.89 | 29.19 | 35.99 |
+| irn_1k | at most 0.4 | pA/rtHz | 0.2107 | 0.2387 | 0.2555 | 0.2239 | 0.2117 |
+| irn_20k | at most 0.4 | pA/rtHz | 0.185 | 0.1688 | 0.1929 | 0.1797 | 0.1668 |
+| thd | at most -36 | dBc | -48.57 | -48.27 | -48.64 | -49.82 | -46.11 |
+| ipd | at most 200 | nA | 0.9315 | 0.3986 | 4.587 | 0.6343 | 0.4616 |
+| cm | at most 10 | mV | 2.761 | 2.368 | 3.127 | 2.535 | 2.438 |
+| pm_tia | at least 50 | deg | 78.71 | 75.92 | 75.27 | 78.69 | 75.88 |
+| pm_amp | at least 50 | deg | 65.66 | 59.94 | 59.73 | 67.23 | 58.09 |
+| dynamic_range (reported) |  | dB | 102.7 | 102.5 | 101.6 | 102.6 | 103.1 |
+| seq_standby (reported) |  | nA | 0.5957 | 0.5717 | 5.120 | 0.7846 | 0.6504 |
+| coarse_span | at least 12 | dB | 15.95 | 16.67 | 15.88 | 16.26 | 16.34 |
+| fine_step_min | at least 1 | dB | 2.648 | 2.459 | 2.499 | 2.443 | 2.426 |
+| coarse_step_min | at least 0 | dB | 5.133 | 5.209 | 5.092 | 5.159 | 5.222 |
+| psrr | at least 40 | dB | 56.27 | 55.07 | 59.01 | 58.28 | 49.04 |
+| pm_tia_20p | at least 50 | deg | 64.10 | 58.55 | 56.04 | 64.11 | 58.23 |
+| peak_1p | at most 1 | dB | 0.006597 | 0.002095 | 0.002586 | 0.004747 | 0.003197 |
+| peak_20p | at most 3 | dB | 0.004778 | 0.04946 | 0.001841 | 0.003677 | 0.2423 |
+| chip_standby | at most 50 | nA | 1.527 | 0.9703 | 9.707 | 1.419 | 1.112 |
+| irn_20k_20p | at most 0.4 | pA/rtHz | 0.3821 | 0.3054 | 0.3655 | 0.3339 | 0.3449 |
 
-The ipd row is stated at ff, 1.9 V and 85 C, and it is printed here at each crossing against the same limit. The mismatch row cm_mismatch is left out.
+The ipd row is stated at ff, 1.9 V and 85 C, and it is printed here at each crossing against the same limit. The rows chip_standby and irn_20k_20p come from the pd and noise benches, which the crossings run anyway.
 
-The closest approaches are the TIA margin at the fast crossings at 1.7 V (58.3 degrees at ff_cold_low), the highest-setting transimpedance at ff_cold_low (123.3 dBohm) and the input noise with resistors and capacitors high at the fast process (0.270 pA/rtHz at 1 kHz). The slow crossings give the lowest bandwidth (61.3 kHz at ss_hot) and the highest tz_low (70.2 dBohm at ss_rc_low).
-
-The same run on the first coarse-gain circuit, with every block a schematic, also met every row at the five crossings. That circuit was replaced by the coarse servo and its figures are not kept here.
+psrr holds at both ends of the supply at every crossing, 49.0 dB at worst (ss_rc_low). The closest approaches are the input noise at 20 kHz with 20 pF at ss_hot (0.382 pA/rtHz), pm_amp at ss_rc_low (58.1 degrees) and the bandwidth at ss_hot (25.0 kHz). The CI corner ss (-20 C, 1.7 V) is colder than every crossing and is where psrr misses, lit at fine 0 (signoff/pending).
 
 ## Findings
+
+These findings come from the runs on earlier designs that each names.
 
 ### Sequencer standby current at the slow crossings
 

@@ -87,7 +87,7 @@ With its gate at avdd the new device leaks 0.15 nA at ff, 85 C and 1.9 V, agains
 
 ### Results
 
-The vreg ripple comes from the same probe deck on the regulator as written, both regulators run on one work tree (the old one as a renamed copy). The psrr figures come from `signoff sim signoff/turia.toml psrr --corner tt,ss,ff --at vdd=1.7,1.9 -j 1` and `signoff sim bench/crossings.toml psrr --corner ss_hot,ff_cold_low,ff_hot_low -j 1` on the work tree after this change, with the bisecting psrr bench, tia_core, bias, dcoc, sdc_opamp, sdc_res and out_clamp extracted, and the regulator and gain_ctrl from their schematics. gain_ctrl had a new fine ladder at the time, so the lit light levels differ from those of the table in Results above.
+The vreg ripple comes from the same probe deck on the regulator as written, both regulators run on one work tree (the old one as a renamed copy). The psrr figures come from `signoff sim signoff/turia.toml psrr --corner tt,ss,ff --at vdd=1.7,1.9 -j 1` and `signoff sim bench/crossings.toml psrr --corner ss_hot,ff_cold_low,ff_hot_low -j 1` on the work tree after this change, with the bisecting psrr bench, tia_core, bias, dcoc, sdc_opamp, sdc_res and out_clamp extracted, and the regulator and gain_ctrl from their schematics. gain_ctrl had a trial fine ladder at the time, later withdrawn, so the lit light levels differ from those of the table in Results above.
 
 | corner | supply | vreg ripple before, dark and 80 uA | vreg ripple after, dark and 80 uA | psrr after, worst of 16 |
 |---|---|---|---|---|
@@ -101,7 +101,7 @@ The vreg ripple comes from the same probe deck on the regulator as written, both
 | ff_cold_low (ff, 1.7 V, -20 C) | 1.7 V | -39.6, -31.4 dB | -55.8, -54.1 dB | 53.36 dB |
 | ff_hot_low (ff, 1.7 V, 85 C) | 1.7 V | -30.2, -25.7 dB | -55.9, -54.8 dB | 59.01 dB |
 
-Every dark figure is above 80 dB. The rail now rejects at least 54 dB of the ripple everywhere, and the row is met at every corner and supply but one. At ss and 1.7 V it misses lit at fine 0 of coarse 1, 2 and 3 (38.80, 37.32 and 36.43 dB), and a second run after a later change of the gain_ctrl ladder gave 36.77 dB at coarse 3. The old regulator on the same work tree gave 55.77 dB at coarse 0 and 46.21 dB at coarse 3 there, from a copy of the psrr bench that simulates the old regulator (coarse 1 and 2 were not run).
+Every dark figure is above 80 dB. The rail now rejects at least 54 dB of the ripple everywhere. With the trial ladder the row missed at ss and 1.7 V, lit at fine 0 of coarse 1, 2 and 3 (38.80, 37.32 and 36.43 dB). With the fine ladder as it stands, the CI run of commit e09d527 holds the row at every corner and both supplies, and its worst figure is 42.69 dB at ss and 1.7 V, lit at fine 0 of coarse 3. The crossings give 49.0 dB at worst (ss_rc_low). The old regulator on the trial ladder gave 55.77 dB at coarse 0 and 46.21 dB at coarse 3 at ss and 1.7 V, from a copy of the psrr bench that simulates the old regulator (coarse 1 and 2 were not run).
 
 ### Path through DCOC
 
@@ -115,7 +115,7 @@ The miss at ss comes from a path that does not pass through vreg. A probe deck f
 | bias | +0.1 mV/V | +0.05 mV/V |
 | all | 4.1 mV/V (47.7 dB) | 15.2 mV/V (36.3 dB) |
 
-With light, tia and vrep differ, so the two followers of DCOC and their PMOS current sources on avdd sit at different drops, and their difference moves by about 6.5% of the lit output for each volt of avdd at ss, -20 C and 1.7 V. The old regulator passed ripple to the output with the opposite sign and cancelled most of this path at ss. At ff and 1.7 V its own share set the 35.4 dB alone, since the same corner gives 59.0 dB with the clean rail. With a clean rail the DCOC path alone is left. It grows faster than the lit output (3.1 mV/V at 0.11 V of output, 12.6 mV/V at 0.25 V and 20.3 mV/V at 0.31 V at coarse 3), and it is smaller at higher supply and temperature (the ss figures at 1.9 V are 53.6 dB and more). The cure belongs in DCOC or in the supply of its current sources, not in the regulator, and it is still open.
+With light, tia and vrep differ, so the two followers of DCOC and their PMOS current sources on avdd sit at different drops, and their difference moves by about 6.5% of the lit output for each volt of avdd at ss, -20 C and 1.7 V. The old regulator passed ripple to the output with the opposite sign and cancelled most of this path at ss. At ff and 1.7 V its own share set the 35.4 dB alone, since the same corner gives 59.0 dB with the clean rail. With a clean rail the DCOC path alone is left. It grows faster than the lit output (3.1 mV/V at 0.11 V of output, 12.6 mV/V at 0.25 V and 20.3 mV/V at 0.31 V at coarse 3), and it is smaller at higher supply and temperature (the ss figures at 1.9 V are 53.6 dB and more). The cure belongs in DCOC or in the supply of its current sources, not in the regulator. It is not made yet, and the path sets the 2.7 dB that the row keeps at ss and 1.7 V.
 
 ### Other rows with the new regulator
 
