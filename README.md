@@ -66,7 +66,7 @@ Every figure below comes from one whole `signoff run signoff/turia.toml` (kind m
 | dynamic_range | THD input over integrated noise (reported) |  | 101.6 to 104.1 dB | all | six blocks extracted, gain_ctrl and regulator schematic |
 | seq_standby | sequencer dvdd current in power-down, clock running (reported) |  | 6.72 nA | ff | six blocks extracted, gain_ctrl and regulator schematic |
 
-signoff labels these rows "met on the schematic" because the configuration still holds blocks that are not drawn. The coarse gain comes from a servo that sets the shift of the trip point (doc/notes/coarse-servo.md). At fine 0 the coarse span is only about 2 dB, because the string is in strong inversion there. The rows psrr, pm_tia_20p, pm_tia_20p_codes, irn_20k_20p, dcoc_step and dcoc_reach come with the regulated rail, the switched Cf and the finer DCOC step (doc/notes/supply-rejection.md, tia-20p.md and dcoc-step.md). psrr runs at 1.7 and 1.9 V at each corner. Its worst case, lit at fine 0 at ss and 1.7 V, is set by a ripple path through the DCOC mirrors, since the regulator's standard pass device keeps vreg 54 dB under the ripple at every supply (doc/notes/supply-rejection.md). The peak rows come with the converter's pole at 160 kHz, which filters the rise of the TIA output past its loop's crossover at the lowest codes (doc/notes/closed-loop-peak.md). ipd_clock_stopped reads 40 to 45 us after pd_n falls, and its post fails unless the window has settled. In power-down the regulator ties vreg to avdd, so that the clamps and pull-downs of tia_core and gain_ctrl work (doc/notes/standby-vcm-discharge.md).
+signoff labels these rows "met on the schematic" because the configuration still holds blocks that are not drawn. The coarse gain comes from a servo that sets the shift of the trip point (doc/notes/coarse-servo.md). At fine 0 the coarse span is only about 2 dB, because the string is in strong inversion there. The rows psrr, pm_tia_20p, pm_tia_20p_codes, irn_20k_20p, dcoc_step and dcoc_reach come with the regulated rail, the switched Cf and the finer DCOC step (doc/notes/supply-rejection.md, tia-20p.md and dcoc-step.md). psrr runs at 1.7 and 1.9 V at each corner. Its worst case, lit at fine 0 at ss and 1.7 V, is set by a ripple path through the DCOC mirrors, since the regulator's standard pass device keeps vreg 54 dB under the ripple at every supply (doc/notes/supply-rejection.md). The peak rows come with the converter's pole at 160 kHz, which filters the rise of the TIA output past its loop's crossover at the lowest codes (doc/notes/closed-loop-peak.md). ipd_clock_stopped reads 40 to 45 us into its run, 27 to 32 us after pd_n falls, and its post fails unless that window has settled. In power-down the regulator ties vreg to avdd, so that the clamps and pull-downs of tia_core and gain_ctrl work (doc/notes/standby-vcm-discharge.md).
 
 Every drawn block has its own configuration, signoff/BLOCK.toml (kind analog, with its own limits file), and each gave SIGNOFF PASS in the same `.ci/run`: zero DRC errors in Magic's full rules and the kit's KLayout deck (antenna and density rules are not run), an LVS match, its planted layout fault caught where it has one, and one row on the block alone at tt, ss and ff, from the extracted layout. Each layout is described in doc/notes/BLOCK-layout.md, and doc/layout.png shows all six.
 
