@@ -34,6 +34,7 @@ foreach fine 0 15
   wrdata $outfile v(outp,outn)
 
   * take the dark small-signal gain near DC
+  alter @vavdd[acmag] = 0
   alter @ipd[acmag] = 1
   ac lin 1 1m 1m
   let gain_dark = real(v(outp,outn))
