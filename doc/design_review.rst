@@ -341,3 +341,8 @@ Runs outside CI on commit ac74fd1 found that psrr missed at three crossing corne
      - CI past 30 minutes, and still past it
      - psrr finds the top of the linear range by bisection (eight operating points and small-signal gains per fine code), the benches drop the operating point before each AC run (ngspice takes its own), the loop benches sweep at ten points a decade (every margin within 0.12 degrees), the longest own benches come first, and the whole-chip frame solves with KLU (a quarter faster on the chip bench with the same figures). KLU has no noise analysis, so the AC frame keeps Sparse.
      - ``.ci/run`` on a clean clone of 835fd60: 2,110 s, the chain's sign-off 1,438 s and its faults 543 s. On e09d527, the same circuits with the loop benches at twenty points a decade, 1,868 s. Still past the 30 minute aim.
+   * - 45
+     - The datasheet gave iin as 0.55 V and the peak rows no light condition; 10 uA at fine 0 fails at ss.
+     - misleads users
+     - iin by coarse code; peak rows say no DC input.
+     - review_op, lit peak copy, c6c752e.

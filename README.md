@@ -51,8 +51,8 @@ Every figure below comes from one whole `signoff run signoff/turia.toml` (kind m
 | ipd_clock_stopped | power-down current with the clock stopped first (own row) | at most 200 nA | 5.56 nA | ff | six blocks extracted, gain_ctrl and regulator schematic |
 | chip_standby | avdd, dvdd and vcm current in power-down, clock running (own row) | at most 50 nA | 11.5 nA | ff (0.94 nA at ss) | six blocks extracted, gain_ctrl and regulator schematic |
 | psrr | rejection of 1 V of avdd ripple at 1 kHz, 8 settings, dark and lit, at 1.7 and 1.9 V (own row) | at least 40 dB | 42.7 dB | ss, 1.7 V | six blocks extracted, gain_ctrl and regulator schematic |
-| peak_1p | closed-loop peak of the transimpedance over its 1 kHz value, 100 Hz to 100 MHz, 8 settings (own row) | at most 1 dB | 0.605 dB | ss | six blocks extracted, gain_ctrl and regulator schematic |
-| peak_20p | the same with 20 pF at iin (own row) | at most 3 dB | 0.783 dB | ss | six blocks extracted, gain_ctrl and regulator schematic |
+| peak_1p | closed-loop peak of the transimpedance over its 1 kHz value, 100 Hz to 100 MHz, 8 settings, with no DC input (own row) | at most 1 dB | 0.605 dB | ss | six blocks extracted, gain_ctrl and regulator schematic |
+| peak_20p | the same with 20 pF at iin, with no DC input (own row) | at most 3 dB | 0.783 dB | ss | six blocks extracted, gain_ctrl and regulator schematic |
 | pm_tia_20p | TIA loop margin with 20 pF at iin, 8 settings (own row) | at least 50 deg | 56.0 deg | ff | six blocks extracted, gain_ctrl and regulator schematic |
 | pm_tia_20p_codes | the same at fine 1 to 14 of every coarse setting (own row) | at least 50 deg | 51.0 deg | ff | six blocks extracted, gain_ctrl and regulator schematic |
 | irn_20k_20p | input noise at 20 kHz, highest setting, 20 pF at iin (own row) | at most 0.4 pA/rtHz | 0.365 pA/rtHz | ff | six blocks extracted, gain_ctrl and regulator schematic |
