@@ -22,7 +22,7 @@ The transimpedance is twice the resistance of the string, because the converter 
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/turia.toml` (kind models), made by `.ci/run` on a clean clone of commit 835fd60, which ended SIGNOFF PASS with every row met and all three planted faults caught. doc/datasheet.md gives the min, typical and max of each row from the same run. "Six blocks extracted" means that every chain bench simulated tia_core, bias, dcoc, sdc_opamp, sdc_res and out_clamp as extracted from their layouts (capacitance only). gain_ctrl, the regulator and the sequencer's kit cells were simulated from their schematics with junction areas and estimated wire loads, and so were the routes between the blocks. Each figure is the worst value over the corners that its row names: tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
+Every figure below comes from one whole `signoff run signoff/turia.toml` (kind models), made by `.ci/run` on a clean clone of commit 79a49e9, which ended SIGNOFF PASS with every row met and all three planted faults caught. doc/datasheet.md gives the min, typical and max of each row from the same run. "Six blocks extracted" means that every chain bench simulated tia_core, bias, dcoc, sdc_opamp, sdc_res and out_clamp as extracted from their layouts (capacitance only). gain_ctrl, the regulator and the sequencer's kit cells were simulated from their schematics with junction areas and estimated wire loads, and so were the routes between the blocks. Each figure is the worst value over the corners that its row names: tt (1.8 V, 27 C), ss (1.7 V, -20 C, high R and C) and ff (1.9 V, 85 C, low R and C).
 
 | row | figure | limit | worst value | corner | source |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The short benches were run at the five crossing corners outside CI on the tree o
 | `make datasheet SPEC=FOLDER RUN="NAME"` | redraws doc/plots and the generated tables of doc/datasheet.md from the spec/ folder of one whole sign-off run, naming that run on each |
 | `make unit` | the own tests alone |
 
-`.ci/run` installs the Python packages that the tests and benches import (numpy, pytest) and calls `make test`. On 8 cores it took 2,110 s on a clean clone of commit 835fd60, of which the sign-off of the chain took 1,438 s and its three faults 543 s, past the aim of 30 minutes. A clean clone of e09d527, the same circuits with the loop benches at twenty points a decade, took 1,868 s, and the whole-chip benches took 7.7 minutes a corner there against 10 minutes in the later run, so the machine's speed varies by about that much. The fault run of pm_amp (stab at three corners, two at a time) and the late start of dcoc_range set the tail. `make datasheet` also needs matplotlib, which CI does not run.
+`.ci/run` installs the Python packages that the tests and benches import (numpy, pytest) and calls `make test`. On 8 cores it took 2,296 s on a clean clone of commit 79a49e9, of which the sign-off of the chain took 1,666 s and its three faults 500 s, past the aim of 30 minutes. A clean clone of 835fd60, whose circuits are the same and whose psrr bench still left the ripple source on while it took its dark gain, took 2,110 s (1,438 s and 543 s). A clean clone of e09d527, the same circuits with the loop benches at twenty points a decade, took 1,868 s, and the whole-chip benches took 7.7 minutes a corner there against 10 minutes in the later run, so the machine's speed varies by about that much. The fault run of pm_amp (stab at three corners, two at a time) and the late start of dcoc_range set the tail. `make datasheet` also needs matplotlib, which CI does not run.
 
 ## Tools
 
