@@ -1,6 +1,6 @@
 # Closed-loop peak at the lowest gain codes
 
-At the lowest codes the differential transimpedance rose above its 1 kHz value before it rolled off. At ss, coarse 0 and fine 0 it peaked 4.7 dB near 280 kHz with the frame's 1 pF photodiode and 5.3 dB with 20 pF, 0.6 dB at tt, and not at all at ff. The converter's feedback pole now sits at 160 kHz, below that rise, and with no DC input the output stays flat at every code. With 10 uA of DC light at fine 0 it still peaks at ss: 4.49, 3.08 and 1.17 dB at coarse 0 to 2 with the 1 pF photodiode, and 4.91, 3.53 and 1.59 dB with 20 pF, which fails peak_1p at coarse 0 to 2 and peak_20p at coarse 0 and 1. Coarse 3 stays flat at ss, and every coarse setting stays flat at tt and ff. These lit figures come from a copy of the peak deck with idc = 10 uA and fine 0 only, run outside CI on commit c6c752e through `signoff sim` at tt, ss and ff (six blocks extracted, gain_ctrl and the regulator from their schematics), and read by the peak post's own peak_db.
+At the lowest codes the differential transimpedance rose above its 1 kHz value before it rolled off. At ss, coarse 0 and fine 0 it peaked 4.7 dB near 280 kHz with the frame's 1 pF photodiode and 5.3 dB with 20 pF, 0.6 dB at tt, and not at all at ff. The converter's feedback pole now sits at 160 kHz, below that rise, and with no DC input the output stays flat at every code. With 10 uA of DC light at fine 0 it still peaks at ss: 4.49, 3.08 and 1.17 dB at coarse 0 to 2 with the 1 pF photodiode, and 4.91, 3.53 and 1.59 dB with 20 pF, which fails peak_1p at coarse 0 to 2 and peak_20p at coarse 0 and 1. Coarse 3 stays flat at ss, and every coarse setting stays flat at tt and ff. The cause of the lit peak has not been analysed, and it has no fix yet; the rows hold the dark case only. These lit figures come from a copy of the peak deck with idc = 10 uA and fine 0 only, run outside CI on commit c6c752e through `signoff sim` at tt, ss and ff (six blocks extracted, gain_ctrl and the regulator from their schematics), and read by the peak post's own peak_db.
 
 ## Measuring it
 
